@@ -1,0 +1,227 @@
+Mimvane injector: pulse width, injection strength and calibration pulse alignment
+
+* Three equal tanks in band 8, trim 16. Tank r is the reference: its injector is
+* disabled, and its tank buffer and clock selection give the real selpulse. Tanks a
+* and b get one pulse each, placed offset ps after and before r's crossing.
+.param offset = 20p
+.param tfirst = 6n
+
+* supplies and bias
+Vreg vreg 0 {vreg}
+Vinja vinja 0 {vreg}
+XBIAS vcm nbias pbias vreg 0 bias
+Rctrl vcm vctrl 10k
+Cfilter vctrl 0 1p
+Rband3 vreg band3 1k
+Rtrim4 vreg trim4 1k
+
+* tanks
+* Each tank starts from a 2 mA, 150 ps kick, which leaves the three in step.
+Xcoilr pr nr vreg 0 coil
+Xvcor pr nr vctrl 0 0 0 band3 0 0 0 0 trim4 vcm nbias vreg 0 vco
+Ikickr nr pr pulse(0 2m 20p 20p 20p 150p 1)
+Xcoila pa na vreg 0 coil
+Xvcoa pa na vctrl 0 0 0 band3 0 0 0 0 trim4 vcm nbias vreg 0 vco
+Ikicka na pa pulse(0 2m 20p 20p 20p 150p 1)
+Xcoilb pb nb vreg 0 coil
+Xvcob pb nb vctrl 0 0 0 band3 0 0 0 0 trim4 vcm nbias vreg 0 vco
+Ikickb nb pb pulse(0 2m 20p 20p 20p 150p 1)
+Cwpr pr 0 10f
+Cwnr nr 0 10f
+Cwpa pa 0 10f
+Cwna na 0 10f
+Cwpb pb 0 10f
+Cwnb nb 0 10f
+
+* tank buffers, with their loads as 30 fF on ck and 34 fF on ckb (on tank r, the
+* rest beside the real clock selection and the gate copy)
+Xbufr pr nr ckr ckbr vreg 0 tank_buffer
+Xbufa pa na cka ckba vreg 0 tank_buffer
+Xbufb pb nb ckb ckbb vreg 0 tank_buffer
+Cckr ckr 0 16f
+Cckbr ckbr 0 20f
+Ccka cka 0 30f
+Cckba ckba 0 34f
+Cckb ckb 0 30f
+Cckbb ckbb 0 34f
+
+* real selpulse on tank r, one window after div rises
+Vdiv div 0 pulse(0 {vreg} 5.5n 30p 30p 20n 40n)
+Xcsl ckr ckbr div 0 selpulse ph clkh vreg 0 csl
+Cselpulse selpulse 0 12f
+Cph ph 0 10f
+Cclkh clkh 0 20f
+
+* Copy of the clock selection's output gate with en held high. It gives the sampling
+* delay at corners where the clock selection opens no window in this testbench.
+XSCP1 gatec ckr vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSCP2 gatec vreg vreg vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSCN1 gatec ckr gc1 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCN2 gc1 vreg 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCPS selcopy gatec vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSCNS selcopy gatec 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Cwgc1 gc1 0 0.5f
+Cwgatec gatec 0 1.5f
+Cselcopy selcopy 0 12f
+
+* trig edges through copies of the DTC output stage
+Vsrcr srcr 0 pulse({vreg} 0 10n 30p 30p 2n 20n)
+Vsrca srca 0 pulse({vreg} 0 10n 30p 30p 2n 20n)
+Vsrcb srcb 0 pulse({vreg} 0 10n 30p 30p 2n 20n)
+XDRPr trigr srcr vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRNr trigr srcr 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDRPa triga_drv srca vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRNa triga_drv srca 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDRPb trigb srcb vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRNb trigb srcb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Vtriga triga_drv triga 0
+Cwtrigr trigr 0 4f
+Cwtriga triga 0 4f
+Cwtrigb trigb 0 4f
+
+* injectors
+Rena vreg ena 1k
+Renb vreg enb 1k
+Xinjr trigr 0 pr nr calr vreg 0 injector
+Xinja triga ena pa na cala vinja 0 injector
+Xinjb trigb enb pb nb calb vreg 0 injector
+Ccalr calr 0 12f
+Ccala cala 0 12f
+Ccalb calb 0 12f
+
+.csparam vreg_level = {vreg}
+.csparam offset_s = {offset}
+.csparam tfirst_s = {tfirst}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* run 1: crossing of tank r, and the delay from the trig source to the pulse centre
+let vr = vreg_level
+set vrs = "$&vr"
+let t0 = tfirst_s
+let tsrc = t0 - 150p
+set tsrcs = "$&tsrc"
+alter @vsrca[pulse] = [ $vrs 0 $tsrcs 30p 30p 2n 20n ]
+tran 1p 6.5n 0 2p
+let half = 0.5*vr
+let dr = v(pr) - v(nr)
+meas tran tx when dr=0 fall=1 td=$&t0
+meas tran tga_fall when v(xinja.g1)=half fall=1 td=5.5n
+meas tran tga_rise when v(xinja.g1)=half rise=1 td=5.5n
+let delay = 0.5*(tga_fall + tga_rise) - tsrc
+set txs = "$&tx"
+set delays = "$&delay"
+destroy all
+
+* run 2: pulses offset after (a) and before (b) the crossing
+let ta = $txs + offset_s - $delays
+let tb = $txs - offset_s - $delays
+set tas = "$&ta"
+set tbs = "$&tb"
+alter @vsrca[pulse] = [ $vrs 0 $tas 30p 30p 2n 20n ]
+alter @vsrcr[pulse] = [ $vrs 0 $tas 30p 30p 2n 20n ]
+alter @vsrcb[pulse] = [ $vrs 0 $tbs 30p 30p 2n 20n ]
+tran 1p 8.6n 0 2p
+let vr = vreg_level
+let half = 0.5*vr
+let dr = v(pr) - v(nr)
+let da = v(pa) - v(na)
+let db = v(pb) - v(nb)
+meas tran ttriga when v(triga)=half rise=1 td=5.5n
+meas tran tfa when v(xinja.g1)=half fall=1 td=5.5n
+meas tran tra when v(xinja.g1)=half rise=1 td=5.5n
+meas tran tfb when v(xinjb.g1)=half fall=1 td=5.5n
+meas tran trb when v(xinjb.g1)=half rise=1 td=5.5n
+meas tran gmin min v(xinja.g1) from=5.5n to=7n
+meas tran gminr min v(xinjr.g1) from=5.5n to=8.6n
+meas tran tcalr when v(calr)=half fall=1 td=5.5n
+meas tran tcalr_rise when v(calr)=half rise=1 td=5.5n
+meas tran tcala when v(cala)=half fall=1 td=5.5n
+meas tran tsel when v(selpulse)=half fall=1 td=5.5n
+meas tran tselr when v(selpulse)=half rise=1 td=5.5n
+let tprev = tsel - 150p
+meas tran tcksel when v(ckr)=half fall=1 td=$&tprev
+let centre_a = 0.5*(tfa + tra)
+let centre_b = 0.5*(tfb + trb)
+let txback = $txs - 100p
+meas tran txr when dr=0 fall=1 td=$&txback
+let tlate = $txs + 1.2n
+meas tran cr when dr=0 fall=1 td=$&tlate
+meas tran ca when da=0 fall=1 td=$&tlate
+meas tran cb when db=0 fall=1 td=$&tlate
+
+* sampling delay through the copy, one stage at a time from r's crossing
+meas tran an_max max v(xbufr.an) from=5.5n to=6n
+meas tran an_min min v(xbufr.an) from=5.5n to=6n
+meas tran fn_max max v(xbufr.fn) from=5.5n to=6n
+meas tran fn_min min v(xbufr.fn) from=5.5n to=6n
+let an_mid = 0.5*(an_max + an_min)
+let fn_mid = 0.5*(fn_max + fn_min)
+meas tran tan when v(xbufr.an)=an_mid fall=1 td=$&txr
+meas tran tfn when v(xbufr.fn)=fn_mid rise=1 td=$&tan
+meas tran tck when v(ckr)=half fall=1 td=$&tfn
+meas tran tselc when v(selcopy)=half fall=1 td=$&tck
+let off_a = centre_a - txr
+let off_b = centre_b - txr
+let shift_a = ca - cr
+let shift_b = cb - cr
+let strength_after = shift_a/off_a
+let strength_before = shift_b/off_b
+let strength = (shift_a - shift_b)/(off_a - off_b)
+let centre_error = -(shift_a + shift_b)/(2*strength) + 0.5*(off_a + off_b)
+
+* supply charge over one trig period, and the charge into trig on its rise
+meas tran qinj integ i(vinja) from=5.6n to=8.6n
+meas tran qtrig integ i(vtriga) from=5.6n to=7n
+let supply_ua = -qinj*100e6*1e6
+let trig_cap_ff = qtrig/vr*1e15
+
+let width_ps = (tra - tfa)*1e12
+let trig_to_centre_ps = (centre_a - ttriga)*1e12
+let cal_delay_ps = (tcalr - centre_a)*1e12
+let cal_delay_en_ps = (tcala - centre_a)*1e12
+let cal_width_ps = (tcalr - tcalr_rise)*1e12
+let sel_width_ps = (tsel - tselr)*1e12
+let sel_delay_ps = (tsel - tcksel + tck - txr)*1e12
+let sel_copy_delay_ps = (tselc - txr)*1e12
+let ck_delay_ps = (tck - txr)*1e12
+let cal_error_ps = cal_delay_ps - sel_copy_delay_ps
+let cal_error_real_ps = cal_delay_ps - sel_delay_ps
+let offset_after_ps = off_a*1e12
+let offset_before_ps = off_b*1e12
+let shift_after_ps = shift_a*1e12
+let shift_before_ps = shift_b*1e12
+let centre_error_ps = centre_error*1e12
+let gate_min_v = gmin
+let gate_off_min_v = gminr
+wrdata inj_run2.txt dr da db v(ckr) v(selpulse) v(xcsl.en) v(xbufr.an) v(xbufr.fn) v(xinja.g1) v(triga) v(calr) v(xinja.fast) v(xinja.late) v(xinja.rest)
+
+echo "pulse_width_ps = $&width_ps"
+echo "gate_min_v = $&gate_min_v"
+echo "disabled_gate_min_v = $&gate_off_min_v"
+echo "trig_to_centre_ps = $&trig_to_centre_ps"
+echo "offset_after_ps = $&offset_after_ps"
+echo "shift_after_ps = $&shift_after_ps"
+echo "offset_before_ps = $&offset_before_ps"
+echo "shift_before_ps = $&shift_before_ps"
+echo "strength_after = $&strength_after"
+echo "strength_before = $&strength_before"
+echo "strength = $&strength"
+echo "centre_error_ps = $&centre_error_ps"
+echo "sel_delay_ps = $&sel_delay_ps"
+echo "ck_delay_ps = $&ck_delay_ps"
+echo "sel_copy_delay_ps = $&sel_copy_delay_ps"
+echo "cal_delay_ps = $&cal_delay_ps"
+echo "cal_delay_enabled_ps = $&cal_delay_en_ps"
+echo "cal_error_ps = $&cal_error_ps"
+echo "cal_error_real_ps = $&cal_error_real_ps"
+echo "cal_width_ps = $&cal_width_ps"
+echo "sel_width_ps = $&sel_width_ps"
+echo "supply_ua = $&supply_ua"
+echo "trig_cap_ff = $&trig_cap_ff"
+.endc
+.end

@@ -1,0 +1,100 @@
+Mimvane oscillator: band coverage, gain and amplitude
+
+* supply and coil
+Vreg vreg 0 {vreg}
+Xcoil p n vreg 0 coil
+
+Xvco p n vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vcm nbias vreg 0 vco
+
+* tank loads: tank buffer driving its own wire, injector held off
+Xbuf p n ck ckb vreg 0 tank_buffer
+Cwire_ck ck 0 30f
+Cwire_ckb ckb 0 20f
+Xinj 0 0 p n calpulse vreg 0 injector
+Cwire_cal calpulse 0 20f
+Cwire_p p 0 10f
+Cwire_n n 0 10f
+
+* bias block: nbias for the tail, vcm for the varactor divider
+Xbias vcm nbias pbias vreg 0 bias
+Cwire_nbias nbias 0 20f
+Cwire_vcm vcm 0 20f
+
+* vctrl through source resistance and the loop filter
+* The source rides on vcm, so that the hold range is centred on the bias block's own vcm.
+Vctrl vctrl_source vcm 0
+Rctrl vctrl_source vctrl_in 10k
+Xfilter vctrl_in vctrl 0 loop_filter
+Cwire_vctrl vctrl 0 20f
+
+* static codes, trim at 16
+Vband0 band0_source 0 0
+Vband1 band1_source 0 0
+Vband2 band2_source 0 0
+Vband3 band3_source 0 0
+Vtrim0 trim0_source 0 0
+Vtrim1 trim1_source 0 0
+Vtrim2 trim2_source 0 0
+Vtrim3 trim3_source 0 0
+Vtrim4 trim4_source 0 {vreg}
+Rband0 band0_source band0 1k
+Rband1 band1_source band1 1k
+Rband2 band2_source band2 1k
+Rband3 band3_source band3 1k
+Rtrim0 trim0_source trim0 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim3 trim3_source trim3 1k
+Rtrim4 trim4_source trim4 1k
+
+* start-up kick: 2 mA for 150 ps across the tank. An .ic on the tank nodes would
+* hold the coil at a large DC current and ring it far past its swing.
+Ikick n p pulse(0 2m 20p 20p 20p 150p 1)
+
+.csparam vreg_level={vreg}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* 16 bands at both ends of the hold range
+foreach b3 0 1
+ foreach b2 0 1
+  foreach b1 0 1
+   foreach b0 0 1
+    let level = $b0 * vreg_level
+    alter vband0 dc = $&level
+    let level = $b1 * vreg_level
+    alter vband1 dc = $&level
+    let level = $b2 * vreg_level
+    alter vband2 dc = $&level
+    let level = $b3 * vreg_level
+    alter vband3 dc = $&level
+    foreach offset -0.32 0.32
+     alter vctrl dc = $offset
+     tran 5p 15n 0 5p
+     wrdata osc_b{$b3}{$b2}{$b1}{$b0}_v{$offset}.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+     destroy all
+    end
+   end
+  end
+ end
+end
+
+* gain around vcm in band 8
+let level = vreg_level
+alter vband3 dc = $&level
+alter vband2 dc = 0
+alter vband1 dc = 0
+alter vband0 dc = 0
+foreach offset -0.16 -0.05 0 0.05 0.16
+ alter vctrl dc = $offset
+ tran 5p 15n 0 5p
+ wrdata osc_b1000_v{$offset}.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+ destroy all
+end
+.endc
+
+.end

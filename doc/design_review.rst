@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked only from the
+requirements and the plan. Each finding below is a concrete case that broke the plan, with the fix that the plan
+took in and the run or test that now covers it. Findings R1 to R11 come from the first review, C1 to C6 from a
+second reading of the plan. A run named here is a ``signoff sim`` or ``signoff run`` of
+``signoff/mimvane.toml`` unless it says otherwise, and every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Switches at mid-rail on VREG have no gate drive: a sampler gate or an NMOS tank short at about VREG/2
+       gets less than zero overdrive at some corners, so injection strength collapses.
+     - blocks the loop
+     - NMOS cross-coupled pair with the coil's centre tap at VREG, so the tank short is a PMOS with full gate
+       drive. The samplers use bootstrapped lvt switches, because a plain lvt gate measured 6.9 kohm at slow and
+       -40 C.
+     - Sampler tracking time constant from the rspd development bench (``benches/rspd.sp``), see
+       `Sampler tau`_. Injection strength: injector development bench. Closed loop at typical with injection
+       on: ``loop`` bench.
+   * - R2
+     - The binary band and trim searches leave one-sided residuals that the next stage cannot reach, so
+       cal_fail rises for about a third of targets.
+     - blocks the loop
+     - Trim held at code 4 during the band search, DTC at code 24 during the trim search.
+     - Not covered yet. The searches belong to the logic, which is not built; the case is listed in
+       ``signoff/pending`` under ``logic``.
+   * - R3
+     - Calibration aligned two sampler edges rather than the injection with the tank crossing, because
+       CALPULSE skipped the tank buffer, selection gate and sampler driver.
+     - misses timing_error, spur
+     - CALPULSE starts at the pulse generator's middle and passes a replica of the tank buffer's output stage
+       and the selection gate; both samplers are the same block with their drivers inside.
+     - Injector development bench compares the two delays. The timing bench, which judges the row, is not
+       built (``signoff/pending``).
+   * - R4
+     - Chopped sign decisions leave a dead zone as wide as the comparator offset, and the mean of two
+       thresholds is a step coarse.
+     - misses timing_error
+     - Tied swap position with a 4-bit comparator offset trim; dithered search; tracking accumulates chopped
+       decisions.
+     - The chopping in the DTC tracker is covered by ``tests/rtl/tb_dtc_tracker.sv`` (an offset that flips
+       with sw moves nothing). The trim search and dithering belong to the logic, not built yet.
+   * - R5
+     - Drift walks the DTC to an end with nothing to re-centre the trim.
+     - misses timing_error, spur
+     - Within 8 codes of an end, injection drops and the trim search reruns.
+     - Not covered yet (logic not built).
+   * - R6
+     - The slowest digital case on VREG is ss at -40 C, not hot, so a divider sized hot drops edges cold.
+     - blocks the loop at slow-cold
+     - Speed budgets at ss, -40 C and VREG 1.45 V; the locked row speed_margin at -40 and 125 C and both
+       VREG values at every corner.
+     - ``speed`` bench in CI, see `Speed`_.
+   * - R7
+     - An inverter-loaded DTC cannot meet both range at fast and step at slow.
+     - misses dtc_range or dtc_step
+     - Current-starved stage fed from the bias block into a binary MIM bank.
+     - ``dtc`` bench in CI, see `DTC`_.
+   * - R8
+     - Relocking with injection on can settle one oscillator half-period off with lock still asserted.
+     - blocks the loop, misses spur
+     - Injection drops on loss of lock, code writes, a missing reference and a DTC travel limit; the loop
+       relocks with injection off.
+     - Not covered yet (logic not built). See also C1 for the travel limit.
+   * - R9
+     - The varactor sat on the foot of its C-V curve, so bands stopped overlapping at slow and the bandwidth
+       halved.
+     - misses band_overlap, lock_time
+     - AC-coupled varactors biased from a divider so that vctrl = vcm sits on the steep part.
+     - ``osc`` bench in CI, see `Oscillator`_.
+   * - R10
+     - The supply-jitter budget left out the reference path.
+     - misses supply_jitter
+     - Replica-biased first stage of the reference buffer fed from an RC-filtered branch of VREG;
+       current-starved DTC; the model carries each path's sensitivity.
+     - Not covered yet. The model and its supply_jitter row are not built (``signoff/pending``).
+   * - R11
+     - CI time did not add up: characterisation before every loop run and long timing runs.
+     - costs the CI aim
+     - Characterisation is one short run per preset quantity inside the loop bench; the two-run form where
+       the transistor loop needs more than 20 CPU minutes.
+     - CPU time printed by the ``loop`` bench (``cpu_s``), see `Loop`_.
+   * - C1
+     - A 32-decision restart rule in tracking restarts calibration forever on parts with ordinary CALPULSE
+       mismatch, because injection makes the oscillator follow each DTC step.
+     - blocks lock
+     - The rule becomes a limit on DTC travel from the searched code (about 16 codes), with a logic-bench case
+       of 3 ps CALPULSE mismatch.
+     - Not built yet: the DTC tracker of this release has no restart rule at all. Listed in
+       ``signoff/pending`` under ``logic``.
+   * - C2
+     - The transistor loop rows pass with the detector's path open or inverted, because injection alone
+       removes the phase step.
+     - hides a broken loop
+     - A transistor run with injection off, about 20 reference cycles from a 50 ps error, whose difference
+       from the model enters step_error_pct.
+     - Not built yet: step_error_pct needs the model (``signoff/pending``).
+   * - C3
+     - A band that is still settling can count 129 or 127 and send the band search the wrong way.
+     - blocks lock for some start phases
+     - Wait five loop time constants before each count window, place the gate edge half a reference period
+       from the locked DIV edge, sweep the start phase in the logic bench.
+     - Not built yet (logic); listed under ``logic`` in ``signoff/pending``.
+   * - C4
+     - The reference buffer's replica bias cannot follow supply ripple at 1 to 20 MHz, and a static
+       sensitivity fit hides it.
+     - misses supply_jitter
+     - First stage fed from an RC-filtered branch of VREG; the reference path's sensitivity fitted from
+       transient ripple at 1, 3, 10 and 20 MHz.
+     - The RC branch is in ``circuits/refbuf.spice``; its corner (about 4 MHz) is still above 1 MHz, so the
+       case stays open in ``signoff/pending`` until the model's supply_jitter row exists.
+   * - C5
+     - Recalibration never repeats the band search, so drift or a new reference frequency ends in cal_fail.
+     - needs a reset to recover
+     - When a repeated trim search ends at an end code, or the count is not 128 after it, restart from the
+       band search; raise cal_fail only if that also fails.
+     - Not built yet (logic).
+   * - C6
+     - The lock flag stays high when the reference stops, because lock and lol live in the stopped CLKH
+       domain.
+     - wrong status to the user
+     - The watchdog clears lock and inj_en and sets lol asynchronously, with release synchronised to CLKH.
+     - Not built yet (logic).
+
+Results behind the table
+------------------------
+
+Oscillator
+   Pending a full run.
+
+DTC
+   Pending a full run.
+
+Speed
+   Pending a full run.
+
+Sampler tau
+   Pending a full run.
+
+Loop
+   Pending a full run.

@@ -1,0 +1,78 @@
+"""Preset codes and control voltage for the closed loop from short block runs."""
+
+import math
+
+import numpy as np
+
+
+def pick_band(frequencies, target_hz):
+    """Band whose frequency at vcm is nearest the target."""
+    if not frequencies:
+        raise ValueError("no bands measured")
+    return min(frequencies, key=lambda band: abs(frequencies[band] - target_hz))
+
+
+def lock_voltage(curve, target_hz):
+    """Offset from vcm at which the oscillator reaches target_hz, by straight lines through (offset, Hz) points."""
+    curve = sorted(curve)
+    if len(curve) < 2:
+        raise ValueError("two points or more are needed")
+    if any(later[1] <= earlier[1] for earlier, later in zip(curve, curve[1:])):
+        raise ValueError("frequency must rise with the control voltage")
+    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
+        if target_hz <= f1 or (v1, f1) == curve[-1]:
+            if target_hz >= f0 or (v0, f0) == curve[0]:
+                return v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0)
+    raise ValueError("unreachable")
+
+
+def sampling_offset(offset_v, amplitude_v, reference_hz):
+    """Time after the sine's rising crossing at which it stands offset_v above its mean."""
+    if amplitude_v <= 0 or abs(offset_v) >= amplitude_v:
+        raise ValueError(f"offset {offset_v} V is outside the sine's amplitude {amplitude_v} V")
+    return math.asin(offset_v / amplitude_v) / (2 * math.pi * reference_hz)
+
+
+def dtc_code(edge_s, code0_s, code63_s, vco_period_s):
+    """DTC code that puts the calibration pulse on the edge, modulo one oscillator period, nearest mid-range."""
+    step = (code63_s - code0_s) / 63
+    if step <= 0:
+        raise ValueError("the DTC delay must grow with its code")
+    wanted = (edge_s - code0_s) % vco_period_s
+    codes = []
+    while wanted <= code63_s - code0_s + step / 2:
+        codes.append(round(wanted / step))
+        wanted += vco_period_s
+    codes = [code for code in codes if 0 <= code <= 63]
+    if not codes:
+        return None
+    return min(codes, key=lambda code: abs(code - 31.5))
+
+
+def fit_sampler(times_s, held_v, reference_hz):
+    """Held level against selpulse's fall, as mean + amplitude * sin(2 pi f time + phase), from three or more points.
+
+    Times count from the sampled sine's rising crossing. The fit is linear in (mean, amplitude cos phase, amplitude sin
+    phase), so it needs no starting guess. Returns (mean_v, amplitude_v, phase_rad).
+    """
+    times = np.asarray(times_s, dtype=float)
+    held = np.asarray(held_v, dtype=float)
+    if times.shape != held.shape or len(times) < 3:
+        raise ValueError("three or more points are needed")
+    if len(np.unique(times)) < 3:
+        raise ValueError("the selpulse falls must differ")
+    omega = 2 * math.pi * reference_hz
+    matrix = np.column_stack([np.ones_like(times), np.sin(omega * times), np.cos(omega * times)])
+    (mean, in_phase, quadrature), *_ = np.linalg.lstsq(matrix, held, rcond=None)
+    amplitude = math.hypot(in_phase, quadrature)
+    if amplitude <= 0:
+        raise ValueError("the held values do not follow the sine")
+    return float(mean), amplitude, math.atan2(quadrature, in_phase)
+
+
+def sampling_time(level_v, fit, reference_hz):
+    """Selpulse fall, after the sine's rising crossing, at which the sampler holds level_v on the rising slope."""
+    mean, amplitude, phase = fit
+    if abs(level_v - mean) >= amplitude:
+        return None
+    return (math.asin((level_v - mean) / amplitude) - phase) / (2 * math.pi * reference_hz)

@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from meas.loop import lock_error, one_edge_per_cycle, sampling_errors
+
+PERIOD = 10e-9
+
+
+def reference(cycles=30, start=1e-9):
+    return start + PERIOD * np.arange(cycles)
+
+
+def test_errors_follow_a_known_offset_and_sign():
+    ref = reference()
+    late = sampling_errors(ref[3:20] + 120e-12, ref)
+    early = sampling_errors(ref[3:20] - 120e-12, ref)
+    assert late == pytest.approx(np.full(17, 120e-12), abs=1e-15)
+    assert early == pytest.approx(np.full(17, -120e-12), abs=1e-15)
+
+
+def test_errors_pick_the_nearest_crossing():
+    ref = reference()
+    errors = sampling_errors(ref[5:8] + 0.4 * PERIOD, ref)
+    assert errors == pytest.approx(np.full(3, 0.4 * PERIOD))
+    errors = sampling_errors(ref[5:8] + 0.6 * PERIOD, ref)
+    assert errors == pytest.approx(np.full(3, -0.4 * PERIOD))
+
+
+def test_lock_error_is_peak_to_peak_of_the_last_cycles():
+    decaying = 50e-12 * 0.5 ** np.arange(30)
+    assert lock_error(decaying) == pytest.approx(decaying[20] - decaying[29])
+    wobble = np.zeros(30)
+    wobble[-3] = 2e-12
+    wobble[-7] = -1e-12
+    assert lock_error(wobble) == pytest.approx(3e-12)
+    swapped = np.zeros(30)
+    swapped[-7] = 2e-12
+    swapped[-3] = -1e-12
+    assert lock_error(swapped) == pytest.approx(3e-12)
+
+
+def test_lock_error_ignores_what_came_before():
+    errors = np.concatenate([[80e-12, -60e-12], np.full(10, 5e-12)])
+    assert lock_error(errors) == 0.0
+
+
+def test_lock_error_needs_ten_cycles():
+    with pytest.raises(ValueError):
+        lock_error(np.zeros(9))
+
+
+def test_errors_need_a_reference():
+    with pytest.raises(ValueError):
+        sampling_errors([1e-9], [1e-9])
+    with pytest.raises(ValueError):
+        sampling_errors([], reference())
+
+
+def test_edges_past_the_reference_fail():
+    with pytest.raises(ValueError):
+        sampling_errors([reference()[-1] + PERIOD], reference())
+
+
+def test_one_edge_per_cycle():
+    ref = reference()
+    straddling = ref[2:25] + np.where(np.arange(23) % 2, 30e-12, -30e-12)
+    assert one_edge_per_cycle(straddling, ref)
+    good = ref[2:25] + 1e-9
+    assert one_edge_per_cycle(good, ref)
+    doubled = np.sort(np.concatenate([good, [good[5] + 0.3e-9]]))
+    assert not one_edge_per_cycle(doubled, ref)
+    missing = np.delete(good, 7)
+    assert not one_edge_per_cycle(missing, ref)
+
+
+def test_read_code_lsb_first():
+    from meas.loop import read_code
+
+    assert read_code([1.5, 0, 0, 0, 0, 0], 0.75) == 1
+    assert read_code([0, 0, 0, 0, 0, 1.5], 0.75) == 32
+    assert read_code([1.5, 0, 1.5, 0, 0, 1.5], 0.75) == 37
+    assert read_code([0.7, 0.8], 0.75) == 2
+
+
+def test_read_code_garbled():
+    from meas.loop import read_code
+
+    with pytest.raises(ValueError):
+        read_code([], 0.75)
+    with pytest.raises(ValueError):
+        read_code([float("nan"), 1.5], 0.75)
+
+
+def test_toggles_counts_both_edges():
+    from meas.loop import toggles
+
+    t = np.arange(8.0)
+    y = np.array([0, 1.5, 1.5, 0, 0, 1.5, 0, 0])
+    assert toggles(t, y, 0.75) == 4
+
+
+def test_inside_span_keeps_edges_near_the_reference():
+    from meas.loop import inside_span
+
+    ref = reference(cycles=5)
+    edges = np.array([ref[0] - 0.6 * PERIOD, ref[0] - 0.4 * PERIOD, ref[2], ref[-1] + 0.4 * PERIOD, ref[-1] + 0.6 * PERIOD])
+    assert inside_span(edges, ref) == pytest.approx(edges[1:4])
+    with pytest.raises(ValueError):
+        inside_span(edges, ref[:1])

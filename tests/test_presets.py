@@ -1,0 +1,93 @@
+import math
+
+import pytest
+
+from meas.presets import dtc_code, lock_voltage, pick_band, sampling_offset
+
+
+def test_pick_band_nearest_in_both_orders():
+    assert pick_band({7: 3.17e9, 8: 3.21e9}, 3.2e9) == 8
+    assert pick_band({7: 3.19e9, 8: 3.25e9}, 3.2e9) == 7
+
+
+def test_pick_band_needs_bands():
+    with pytest.raises(ValueError):
+        pick_band({}, 3.2e9)
+
+
+def test_lock_voltage_interpolates_and_extrapolates():
+    curve = [(-0.32, 3.16e9), (0.0, 3.19e9), (0.32, 3.24e9)]
+    assert lock_voltage(curve, 3.19e9) == pytest.approx(0.0)
+    assert lock_voltage(curve, 3.215e9) == pytest.approx(0.16)
+    assert lock_voltage(curve, 3.175e9) == pytest.approx(-0.16)
+    assert lock_voltage(curve, 3.29e9) == pytest.approx(0.64)
+    assert lock_voltage(list(reversed(curve)), 3.215e9) == pytest.approx(0.16)
+
+
+def test_lock_voltage_refuses_a_falling_curve():
+    with pytest.raises(ValueError):
+        lock_voltage([(0.0, 3.2e9), (0.3, 3.1e9)], 3.15e9)
+
+
+def test_sampling_offset_sign_and_size():
+    quarter = 1 / (4 * 100e6)
+    assert sampling_offset(0.25, 0.5, 100e6) == pytest.approx(quarter / 3)
+    assert sampling_offset(-0.25, 0.5, 100e6) == pytest.approx(-quarter / 3)
+    assert sampling_offset(0.0, 0.5, 100e6) == 0.0
+    with pytest.raises(ValueError):
+        sampling_offset(0.6, 0.5, 100e6)
+
+
+def test_dtc_code_finds_the_edge_modulo_a_period():
+    period = 312.5e-12
+    # 4 ps per code from 200 ps
+    assert dtc_code(300e-12, 200e-12, 452e-12, period) == 25
+    assert dtc_code(300e-12 + period, 200e-12, 452e-12, period) == 25
+    assert dtc_code(300e-12 - 2 * period, 200e-12, 452e-12, period) == 25
+
+
+def test_dtc_code_prefers_mid_range():
+    period = 100e-12
+    assert dtc_code(210e-12, 200e-12, 452e-12, period) == 28
+
+
+def test_dtc_code_out_of_range():
+    assert dtc_code(180e-12, 200e-12, 263e-12, 400e-12) is None
+    with pytest.raises(ValueError):
+        dtc_code(300e-12, 452e-12, 200e-12, 312.5e-12)
+
+
+def held(mean, amplitude, delay, time, frequency=100e6):
+    return mean + amplitude * math.sin(2 * math.pi * frequency * (time + delay))
+
+
+def test_fit_sampler_recovers_gain_level_and_delay():
+    from meas.presets import fit_sampler, sampling_time
+
+    times = (-300e-12, 0.0, 300e-12)
+    values = [held(0.72, 0.43, 170e-12, time) for time in times]
+    fit = fit_sampler(times, values, 100e6)
+    assert fit[0] == pytest.approx(0.72, abs=1e-9)
+    assert fit[1] == pytest.approx(0.43, abs=1e-9)
+    assert sampling_time(0.72, fit, 100e6) == pytest.approx(-170e-12, abs=1e-15)
+    later = sampling_time(0.72 + 0.43 * math.sin(0.2), fit, 100e6)
+    assert later == pytest.approx(0.2 / (2 * math.pi * 100e6) - 170e-12, abs=1e-15)
+
+
+def test_fit_sampler_in_any_order_and_sign():
+    from meas.presets import fit_sampler, sampling_time
+
+    times = (400e-12, -250e-12, 50e-12)
+    values = [held(0.75, 0.5, -40e-12, time) for time in times]
+    fit = fit_sampler(times, values, 100e6)
+    assert sampling_time(0.75, fit, 100e6) == pytest.approx(40e-12, abs=1e-15)
+    assert sampling_time(1.3, fit, 100e6) is None
+
+
+def test_fit_sampler_needs_three_distinct_points():
+    from meas.presets import fit_sampler
+
+    with pytest.raises(ValueError):
+        fit_sampler((1e-10, 2e-10), (0.7, 0.8), 100e6)
+    with pytest.raises(ValueError):
+        fit_sampler((1e-10, 1e-10, 2e-10), (0.7, 0.7, 0.8), 100e6)

@@ -1,0 +1,244 @@
+import numpy as np
+import pytest
+
+from meas import speed
+from meas.edges import crossings, read_wrdata
+
+STEP = 2e-12
+VREG = 1.5
+
+
+def tank_phase(t):
+    late = np.clip(t - speed.HOLD_END_S, 0, None)
+    return speed.F_START_HZ * t + 0.5 * speed.RATE_HZ_PER_S * late ** 2
+
+
+def tank_frequency(t):
+    return speed.F_START_HZ + speed.RATE_HZ_PER_S * np.clip(t - speed.HOLD_END_S, 0, None)
+
+
+def pulse_train(t, starts, stops, high=VREG):
+    wave = np.zeros_like(t)
+    for begin, end in zip(starts, stops):
+        wave[(t >= begin) & (t < end)] = high
+    return wave
+
+
+def sweep(stop_s=90e-9, ck_delay_s=100e-12, ck_duty=0.5, ck_low=0.0, ck_high=VREG, sel_delay_s=30e-12,
+          fail_above_hz=None, miscount_above_hz=None, div_delay_s=0.0, phase_fail_above_hz=None,
+          runt_near_hz=None, late_fall_near_hz=None, late_fall_s=0.0):
+    """Bench vectors of an ideal clock path, with the failures asked for."""
+    t = np.arange(0, stop_s, STEP)
+    phase = tank_phase(t)
+    ck_phase = tank_phase(t - ck_delay_s)
+    ck = np.where(np.mod(ck_phase, 1.0) < ck_duty, ck_high, ck_low)
+    ck[t < ck_delay_s] = ck_low
+    count = np.floor(ck_phase)
+    if miscount_above_hz is not None:
+        # one extra divider count from the first cycle above the limit
+        count = count + (tank_frequency(t - ck_delay_s) > miscount_above_hz)
+    div = np.where((count // 16) % 2 == 1, VREG, 0.0)
+    ripple = int(round(div_delay_s / STEP))
+    if ripple:
+        div = np.concatenate([np.zeros(ripple), div[:-ripple]])
+
+    ck_rises = crossings(t, ck, VREG / 2, "rise")
+    ck_falls = crossings(t, ck, VREG / 2, "fall")
+
+    def gated(edges):
+        """The ck high phase starting at the third ck rise after each edge, delayed by sel_delay_s."""
+        starts, stops = [], []
+        for edge in edges:
+            later = ck_rises[ck_rises > edge]
+            if len(later) < 3:
+                break
+            rise = later[2]
+            fall = ck_falls[ck_falls > rise]
+            if not len(fall):
+                break
+            starts.append(rise + sel_delay_s)
+            stops.append(fall[0] + sel_delay_s)
+        return np.array(starts), np.array(stops)
+
+    starts, stops = gated(crossings(t, div, VREG / 2, "rise"))
+    keep = np.ones(len(starts), dtype=bool) if fail_above_hz is None else tank_frequency(starts) <= fail_above_hz
+    selpulse = pulse_train(t, starts[keep], stops[keep])
+    if runt_near_hz is not None:
+        # one pulse that reaches only 60% of vreg
+        k = int(np.argmin(np.abs(tank_frequency(starts) - runt_near_hz)))
+        inside = (t >= starts[k]) & (t < stops[k])
+        selpulse[inside] = 0.6 * VREG
+
+    slipped = (phase + 3 * t / 180e-9) / speed.PHASE_RATIO
+    divp = np.where(np.mod(slipped, 1.0) >= 0.5, VREG, 0.0)
+    starts, stops = gated(crossings(t, divp, VREG / 2, "rise"))
+    if late_fall_near_hz is not None:
+        k = int(np.argmin(np.abs(tank_frequency(starts) - late_fall_near_hz)))
+        stops[k] += late_fall_s
+    keep = np.ones(len(starts), dtype=bool) if phase_fail_above_hz is None else tank_frequency(starts) <= phase_fail_above_hz
+    selp = pulse_train(t, starts[keep], stops[keep])
+
+    return {
+        "time": t,
+        "v(p)": VREG + 0.4 * np.sin(2 * np.pi * phase),
+        "v(n)": VREG - 0.4 * np.sin(2 * np.pi * phase),
+        "v(ck)": ck,
+        "v(div)": div,
+        "v(selpulse)": selpulse,
+        "v(divp)": divp,
+        "v(selp)": selp,
+        "v(vtb)": np.full_like(t, VREG),
+        "i(vtb)": np.full_like(t, -0.8e-3),
+        "i(vdiv)": np.full_like(t, -0.1e-3),
+        "i(vcsl)": np.full_like(t, -0.05e-3),
+    }
+
+
+def test_clean_sweep_works_to_the_end():
+    result = speed.figures(sweep())
+    # the last whole divider period ends below 3.5 GHz at 90 ns
+    assert 3.35 < result["f_max_ghz"] < 3.5
+    assert result["f_max_ghz"] == min(result["f_max_path_ghz"], result["f_max_phase_ghz"])
+
+
+def test_max_frequency_stops_at_missing_pulse():
+    result = speed.figures(sweep(fail_above_hz=3.3e9))
+    # periods climb about 85 MHz each near 3.3 GHz
+    assert 3.2 < result["f_max_path_ghz"] < 3.3
+    assert result["f_max_ghz"] == result["f_max_path_ghz"]
+    assert result["margin_pct"] == pytest.approx(100 * (result["f_max_ghz"] / 3.5 - 1))
+
+
+def test_max_frequency_stops_at_miscount():
+    result = speed.figures(sweep(miscount_above_hz=3.3e9))
+    assert 3.15 < result["f_max_path_ghz"] < 3.31
+
+
+def test_divider_delay_over_many_cycles_is_not_a_miscount():
+    # 1.5 ns of ripple delay grows from 4.2 to 5.2 tank cycles across the sweep
+    clean = speed.figures(sweep())["f_max_path_ghz"]
+    rippled = speed.figures(sweep(div_delay_s=1.5e-9))["f_max_path_ghz"]
+    assert rippled > clean - 0.1
+
+
+def test_runt_counts_as_missing():
+    result = speed.figures(sweep(runt_near_hz=3.25e9))
+    assert 3.1 < result["f_max_path_ghz"] < 3.25
+
+
+def test_phase_copy_failure_sets_f_max():
+    result = speed.figures(sweep(phase_fail_above_hz=3.3e9))
+    assert 3.25 < result["f_max_phase_ghz"] < 3.3
+    assert result["f_max_path_ghz"] > 3.35
+    assert result["f_max_ghz"] == result["f_max_phase_ghz"]
+
+
+@pytest.mark.parametrize("path_hz, phase_hz", [(3.2e9, 3.35e9), (3.35e9, 3.2e9)])
+def test_f_max_is_the_lower_of_path_and_phase(path_hz, phase_hz):
+    result = speed.figures(sweep(fail_above_hz=path_hz, phase_fail_above_hz=phase_hz))
+    assert result["f_max_ghz"] < 3.21
+    assert result["f_max_ghz"] == min(result["f_max_path_ghz"], result["f_max_phase_ghz"])
+    assert max(result["f_max_path_ghz"], result["f_max_phase_ghz"]) > 3.25
+
+
+def test_later_failure_gives_higher_frequency():
+    low = speed.figures(sweep(fail_above_hz=3.2e9))["f_max_ghz"]
+    high = speed.figures(sweep(fail_above_hz=3.4e9))["f_max_ghz"]
+    assert high > low + 0.15
+
+
+def test_delays_duty_and_currents():
+    # with a 40% duty cycle ck falls 0.1 period (31 ps at 3.2 GHz) ahead of a half-period
+    result = speed.figures(sweep(ck_delay_s=100e-12, ck_duty=0.4, sel_delay_s=30e-12))
+    assert result["ck_delay_ps"] == pytest.approx(100, abs=3)
+    assert result["selpulse_delay_ps"] == pytest.approx(100 - 31 + 30, abs=4)
+    assert result["ck_duty_pct"] == pytest.approx(40, abs=1)
+    assert result["ck_swing_pct"] == pytest.approx(100)
+    assert result["i_tank_buffer_ma"] == pytest.approx(0.8)
+    assert result["i_div32_ma"] == pytest.approx(0.1)
+    assert result["i_csl_ma"] == pytest.approx(0.05)
+
+
+def test_longer_delay_reads_longer():
+    short = speed.figures(sweep(ck_delay_s=60e-12))["ck_delay_ps"]
+    long = speed.figures(sweep(ck_delay_s=140e-12))["ck_delay_ps"]
+    assert long - short == pytest.approx(80, abs=4)
+
+
+def test_short_swing_reads_short():
+    result = speed.figures(sweep(ck_low=0.2, ck_high=1.3))
+    assert result["ck_swing_pct"] == pytest.approx(100 * 1.1 / VREG)
+
+
+def test_fixed_selpulse_delay_has_no_spread():
+    assert speed.figures(sweep())["selpulse_spread_ps"] == pytest.approx(0, abs=2)
+
+
+def test_one_late_fall_sets_the_spread():
+    result = speed.figures(sweep(late_fall_near_hz=3.1e9, late_fall_s=30e-12))
+    assert result["selpulse_spread_ps"] == pytest.approx(30, abs=3)
+
+
+def test_margin_sign():
+    assert speed.margin_pct(3.675e9) == pytest.approx(5.0)
+    assert speed.margin_pct(3.325e9) == pytest.approx(-5.0)
+    with pytest.raises(ValueError):
+        speed.margin_pct(0.0)
+
+
+def test_first_period_failing_raises():
+    with pytest.raises(ValueError):
+        speed.figures(sweep(fail_above_hz=2.7e9))
+
+
+def test_first_phase_period_failing_raises():
+    with pytest.raises(ValueError):
+        speed.figures(sweep(phase_fail_above_hz=2.7e9))
+
+
+def test_max_working_frequency_order():
+    good = (0, 1, 32, 1, 3.3e9)
+    better = (1, 2, 32, 1, 3.4e9)
+    bad = (2, 3, 33, 1, 3.5e9)
+    assert speed.max_working_frequency([good, better, bad]) == 3.4e9
+    assert speed.max_working_frequency([good, bad, better]) == 3.3e9
+    with pytest.raises(ValueError):
+        speed.max_working_frequency([])
+
+
+@pytest.mark.parametrize("name", ["v(selpulse)", "v(selp)", "v(divp)", "v(vtb)", "i(vcsl)"])
+def test_missing_vector_raises(name):
+    data = sweep()
+    del data[name]
+    with pytest.raises(KeyError):
+        speed.figures(data)
+
+
+@pytest.mark.parametrize("name", ["v(div)", "v(divp)"])
+def test_flat_divider_raises(name):
+    data = sweep()
+    data[name] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        speed.figures(data)
+
+
+def test_run_ending_before_the_read_point_raises():
+    with pytest.raises(ValueError):
+        speed.figures(sweep(stop_s=50e-9))
+
+
+def test_garbled_file_raises():
+    with pytest.raises(ValueError):
+        read_wrdata("tests/cases/speed_garbled.txt")
+
+
+def test_main_fails_without_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert speed.main() == 1
+
+
+def test_no_pulse_near_the_read_point_leaves_out_only_the_selpulse_delay():
+    result = speed.figures(sweep(fail_above_hz=3.0e9, phase_fail_above_hz=3.0e9))
+    assert "selpulse_delay_ps" not in result
+    assert 2.9 < result["f_max_ghz"] < 3.01
+    assert result["ck_delay_ps"] == pytest.approx(100, abs=3)
