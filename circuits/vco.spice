@@ -25,22 +25,23 @@ XCfix p n sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3 $ 0.76 pF leaves room for the
 * varactors
 * The wells sit on vctrl. Half the varactors have their gates biased at
 * vcm + 0.64 (vreg - vcm) and half at vcm + 0.11 (vreg - vcm), 0.4 V apart, so their
-* steep regions overlap and the gain stays within 0.7 to 1.3 over vcm +/- 0.32 V.
+* steep regions overlap and the gain at typical stays within 0.78 to 1.01 of its value
+* at vcm over vcm +/- 0.32 V.
 * Raising vctrl lowers the capacitance, so the frequency rises with vctrl.
 XCvpa p gate_pa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF coupling, about three times the varactor
-XVpa gate_pa vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.3 vm=23 $ 54 MHz span at typical, narrow fingers keep the gate loss low
+XVpa gate_pa vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.3 vm=23 $ 55 MHz span at typical, narrow fingers keep the gate loss low
 XRgpa gate_pa vvar_high vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.8 $ 100 kohm, far above the coupling reactance
 Cwgpa gate_pa vss 2f $ wire
 XCvna n gate_na sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF coupling, about three times the varactor
-XVna gate_na vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.3 vm=23 $ 54 MHz span at typical, narrow fingers keep the gate loss low
+XVna gate_na vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.3 vm=23 $ 55 MHz span at typical, narrow fingers keep the gate loss low
 XRgna gate_na vvar_high vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.8 $ 100 kohm, far above the coupling reactance
 Cwgna gate_na vss 2f $ wire
 XCvpb p gate_pb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF coupling, about three times the varactor
-XVpb gate_pb vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.3 vm=23 $ 54 MHz span at typical, narrow fingers keep the gate loss low
+XVpb gate_pb vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.3 vm=23 $ 55 MHz span at typical, narrow fingers keep the gate loss low
 XRgpb gate_pb vvar_low vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.8 $ 100 kohm, far above the coupling reactance
 Cwgpb gate_pb vss 2f $ wire
 XCvnb n gate_nb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF coupling, about three times the varactor
-XVnb gate_nb vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.3 vm=23 $ 54 MHz span at typical, narrow fingers keep the gate loss low
+XVnb gate_nb vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.3 vm=23 $ 55 MHz span at typical, narrow fingers keep the gate loss low
 XRgnb gate_nb vvar_low vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.8 $ 100 kohm, far above the coupling reactance
 Cwgnb gate_nb vss 2f $ wire
 XRtop vreg vvar_high vss sky130_fd_pr__res_xhigh_po w=0.35 l=229 $ 1.55 Mohm
