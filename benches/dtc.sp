@@ -13,17 +13,17 @@ Cwin in 0 10f
 
 * code counter, one count per reference cycle, 4 ns ahead of the edge
 .param lead = 20n
-Vd0 ds0 0 pulse(0 {vreg} {lead - 2n + 0*10n} 50p 50p {1*10n - 50p} {2*10n})
+Vd0 ds0 0 pulse(0 {vdd} {lead - 2n + 0*10n} 50p 50p {1*10n - 50p} {2*10n})
 Rd0 ds0 d0 1k
-Vd1 ds1 0 pulse(0 {vreg} {lead - 2n + 1*10n} 50p 50p {2*10n - 50p} {4*10n})
+Vd1 ds1 0 pulse(0 {vdd} {lead - 2n + 1*10n} 50p 50p {2*10n - 50p} {4*10n})
 Rd1 ds1 d1 1k
-Vd2 ds2 0 pulse(0 {vreg} {lead - 2n + 3*10n} 50p 50p {4*10n - 50p} {8*10n})
+Vd2 ds2 0 pulse(0 {vdd} {lead - 2n + 3*10n} 50p 50p {4*10n - 50p} {8*10n})
 Rd2 ds2 d2 1k
-Vd3 ds3 0 pulse(0 {vreg} {lead - 2n + 7*10n} 50p 50p {8*10n - 50p} {16*10n})
+Vd3 ds3 0 pulse(0 {vdd} {lead - 2n + 7*10n} 50p 50p {8*10n - 50p} {16*10n})
 Rd3 ds3 d3 1k
-Vd4 ds4 0 pulse(0 {vreg} {lead - 2n + 15*10n} 50p 50p {16*10n - 50p} {32*10n})
+Vd4 ds4 0 pulse(0 {vdd} {lead - 2n + 15*10n} 50p 50p {16*10n - 50p} {32*10n})
 Rd4 ds4 d4 1k
-Vd5 ds5 0 pulse(0 {vreg} {lead - 2n + 31*10n} 50p 50p {32*10n - 50p} {64*10n})
+Vd5 ds5 0 pulse(0 {vdd} {lead - 2n + 31*10n} 50p 50p {32*10n - 50p} {64*10n})
 Rd5 ds5 d5 1k
 
 XDTC in out d0 d1 d2 d3 d4 d5 nbias vreg 0 dtc

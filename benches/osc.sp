@@ -36,7 +36,7 @@ Vtrim0 trim0_source 0 0
 Vtrim1 trim1_source 0 0
 Vtrim2 trim2_source 0 0
 Vtrim3 trim3_source 0 0
-Vtrim4 trim4_source 0 {vreg}
+Vtrim4 trim4_source 0 {vdd}
 Rband0 band0_source band0 1k
 Rband1 band1_source band1 1k
 Rband2 band2_source band2 1k
@@ -51,7 +51,8 @@ Rtrim4 trim4_source trim4 1k
 * hold the coil at a large DC current and ring it far past its swing.
 Ikick n p pulse(0 2m 20p 20p 20p 150p 1)
 
-.csparam vreg_level={vreg}
+* Band and trim bits come from the logic, which runs from the 1.8 V pin.
+.csparam logic_level={vdd}
 
 .control
 set num_threads=1
@@ -64,13 +65,13 @@ foreach b3 0 1
  foreach b2 0 1
   foreach b1 0 1
    foreach b0 0 1
-    let level = $b0 * vreg_level
+    let level = $b0 * logic_level
     alter vband0 dc = $&level
-    let level = $b1 * vreg_level
+    let level = $b1 * logic_level
     alter vband1 dc = $&level
-    let level = $b2 * vreg_level
+    let level = $b2 * logic_level
     alter vband2 dc = $&level
-    let level = $b3 * vreg_level
+    let level = $b3 * logic_level
     alter vband3 dc = $&level
     foreach offset -0.32 0.32
      alter vctrl dc = $offset
@@ -84,7 +85,7 @@ foreach b3 0 1
 end
 
 * gain around vcm in band 8
-let level = vreg_level
+let level = logic_level
 alter vband3 dc = $&level
 alter vband2 dc = 0
 alter vband1 dc = 0

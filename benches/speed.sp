@@ -38,10 +38,14 @@ Cwph ph 0 10f
 Cwclkh clkh 0 10f
 Cwref refclk 0 10f
 
-* next stages not in this deck: outbuf input on ck, counter on div, sampler drivers
+* next stages not in this deck: outbuf input on ck, sampler drivers
 * on selpulse and ph, logic on clkh
 Cout ck 0 5f
-Ccount div 0 5f
+* The frequency counter's input, on the logic's 1.8 V supply, loads div.
+Vdd vdd 0 {vdd}
+XMcountp count div vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic input
+XMcountn count div 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic input
+Ccount count 0 2f
 Csel selpulse 0 10f
 Cph ph 0 10f
 Cclkh clkh 0 20f

@@ -135,16 +135,26 @@ Results behind the table
 ------------------------
 
 Oscillator
-   Pending a full run.
+   ``osc`` bench at typical, slow and fast, schematic, with the tank loaded by the real tank buffer and the
+   injector: f_low 2.919, 2.761 and 3.093 GHz, f_high 3.486, 3.318 and 3.662 GHz, smallest overlap 17.5, 8.7 and
+   22.1 MHz, Kvco at vcm 97.5, 77.9 and 96.3 MHz/V. The varactor bias keeps the overlap at slow above the 3 MHz
+   target (R9), but the gain ratio over the hold range falls to 0.60 at slow and 0.67 at fast.
 
 DTC
-   Pending a full run.
+   ``dtc`` bench at typical, slow and fast, schematic, with the bias block in the bench: range 301.1, 309.1 and
+   260.0 ps, largest step 6.30, 7.01 and 5.95 ps (R7).
 
 Speed
-   Pending a full run.
+   ``speed`` bench, schematic, worst over -40 and 125 C and vreg 1.45 and 1.55 V: 7.4 % at typical, 18.5 % at fast,
+   -12.1 % at slow (ss, 125 C, 1.45 V; -9.8 % at -40 C). R6's case still breaks the design at the slow corner, and
+   the row stands in ``signoff/pending``.
 
 Sampler tau
-   Pending a full run.
+   ``benches/rspd.sp`` (a development bench, not in CI), schematic, with a 50 ohm source: 35 to 37 ps at typical,
+   50 to 53 ps at slow and 37 to 39 ps at slow and -40 C over vcm +/- 0.32 V. The slow corner misses the 40 ps
+   target, and the figure includes about 15 ps of the source (R1).
 
 Loop
-   Pending a full run.
+   ``loop`` bench at typical, schematic: lock_error_ps 3.40 over the last ten of 23 measured reference cycles, with
+   injection on and the DTC tracker acting through d_cosim, in 2087 CPU seconds (R11: above the plan's 20 CPU
+   minutes, below the bench's 60-minute limit).
