@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import os
 import resource
 import subprocess
@@ -34,8 +33,6 @@ FREQUENCY_TOLERANCE_HZ = 0.3e6
 SAMPLER_OFFSETS = (-300e-12, 0.0, 300e-12)
 SAMPLER_FIRST_CYCLE = 1
 SAMPLER_CYCLES = 14
-# The samplers kick ref_s near its crossing, so its crossings are taken with hysteresis.
-REF_HYSTERESIS_V = 0.05
 
 # Inter-block nets and their estimated wire loads (fF), doubled until the blocks are drawn
 WIRES = {

@@ -26,29 +26,6 @@ def lock_voltage(curve, target_hz):
     raise ValueError("unreachable")
 
 
-def sampling_offset(offset_v, amplitude_v, reference_hz):
-    """Time after the sine's rising crossing at which it stands offset_v above its mean."""
-    if amplitude_v <= 0 or abs(offset_v) >= amplitude_v:
-        raise ValueError(f"offset {offset_v} V is outside the sine's amplitude {amplitude_v} V")
-    return math.asin(offset_v / amplitude_v) / (2 * math.pi * reference_hz)
-
-
-def dtc_code(edge_s, code0_s, code63_s, vco_period_s):
-    """DTC code that puts the calibration pulse on the edge, modulo one oscillator period, nearest mid-range."""
-    step = (code63_s - code0_s) / 63
-    if step <= 0:
-        raise ValueError("the DTC delay must grow with its code")
-    wanted = (edge_s - code0_s) % vco_period_s
-    codes = []
-    while wanted <= code63_s - code0_s + step / 2:
-        codes.append(round(wanted / step))
-        wanted += vco_period_s
-    codes = [code for code in codes if 0 <= code <= 63]
-    if not codes:
-        return None
-    return min(codes, key=lambda code: abs(code - 31.5))
-
-
 def fit_sampler(times_s, held_v, reference_hz):
     """Held level against selpulse's fall, as mean + amplitude * sin(2 pi f time + phase), from three or more points.
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from meas.presets import dtc_code, lock_voltage, pick_band, sampling_offset
+from meas.presets import lock_voltage, pick_band
 
 
 def test_pick_band_nearest_in_both_orders():
@@ -27,34 +27,6 @@ def test_lock_voltage_interpolates_and_extrapolates():
 def test_lock_voltage_refuses_a_falling_curve():
     with pytest.raises(ValueError):
         lock_voltage([(0.0, 3.2e9), (0.3, 3.1e9)], 3.15e9)
-
-
-def test_sampling_offset_sign_and_size():
-    quarter = 1 / (4 * 100e6)
-    assert sampling_offset(0.25, 0.5, 100e6) == pytest.approx(quarter / 3)
-    assert sampling_offset(-0.25, 0.5, 100e6) == pytest.approx(-quarter / 3)
-    assert sampling_offset(0.0, 0.5, 100e6) == 0.0
-    with pytest.raises(ValueError):
-        sampling_offset(0.6, 0.5, 100e6)
-
-
-def test_dtc_code_finds_the_edge_modulo_a_period():
-    period = 312.5e-12
-    # 4 ps per code from 200 ps
-    assert dtc_code(300e-12, 200e-12, 452e-12, period) == 25
-    assert dtc_code(300e-12 + period, 200e-12, 452e-12, period) == 25
-    assert dtc_code(300e-12 - 2 * period, 200e-12, 452e-12, period) == 25
-
-
-def test_dtc_code_prefers_mid_range():
-    period = 100e-12
-    assert dtc_code(210e-12, 200e-12, 452e-12, period) == 28
-
-
-def test_dtc_code_out_of_range():
-    assert dtc_code(180e-12, 200e-12, 263e-12, 400e-12) is None
-    with pytest.raises(ValueError):
-        dtc_code(300e-12, 452e-12, 200e-12, 312.5e-12)
 
 
 def held(mean, amplitude, delay, time, frequency=100e6):
