@@ -9,7 +9,7 @@ Cnbias nbias 0 0.5p
 Cpbias pbias 0 50f
 
 * 0.8, 1.0 and 1.2 Vpp sines from 50 ohm, rising crossing at tc + k/f
-Vs08 s08 0 sin(0 0.4 {f} {tc-50/f} 0 0)
+Vs08 s08 0 sin(0 0.4 {f} {tc-50/f} 0 0) ac 1
 Vs10 s10 0 sin(0 0.5 {f} {tc-50/f} 0 0)
 Vs12 s12 0 sin(0 0.6 {f} {tc-50/f} 0 0)
 R08 s08 in08 50
@@ -79,6 +79,21 @@ let refbuf_supply_ua = isup*1e6
 let ref_s_offset_mv = (rs_mean - vcm_v)*1e3
 let ref_s_drift_mv = (rs_mean - rs_mean_early)*1e3
 
+* slope of s1 where it crosses the trip point, on the 0.8 Vpp copy's rising edge
+let from_s1 = tc08 - 3n
+meas tran ts1 when v(x08.s1)=v(x08.trip) fall=1 from=$&from_s1
+let ts1_before = ts1 - 5p
+let ts1_after = ts1 + 5p
+meas tran s1_before find v(x08.s1) at=$&ts1_before
+meas tran s1_after find v(x08.s1) at=$&ts1_after
+let s1_slope_mv_per_ps = abs(s1_after - s1_before)*1e3/10
+meas tran trin when v(x08.rin)=v(x08.trip) rise=1 from=$&from_s1
+let trin_before = trin - 5p
+let trin_after = trin + 5p
+meas tran rin_before find v(x08.rin) at=$&trin_before
+meas tran rin_after find v(x08.rin) at=$&trin_after
+let rin_slope_mv_per_ps = (rin_after - rin_before)*1e3/10
+
 echo "refbuf_advance_ps = $&advance10_ps"
 echo "refbuf_advance_0p8_ps = $&advance08_ps"
 echo "refbuf_advance_1p2_ps = $&advance12_ps"
@@ -88,5 +103,15 @@ echo "ref_s_offset_mv = $&ref_s_offset_mv"
 echo "ref_s_drift_mv = $&ref_s_drift_mv"
 echo "vcm_v = $&vcm_v"
 echo "vctrl_pll_v = $&vctpll_v"
+
+* s1 noise at the operating point, where rin sits at the trip point, over the slope above
+noise v(x08.s1) Vs08 dec 20 1k 30G
+setplot tran1
+let s1_noise_mv = noise2.onoise_total*1e3
+let refbuf_jitter_0p8_ps = s1_noise_mv/s1_slope_mv_per_ps
+echo "refbuf_s1_noise_mv = $&s1_noise_mv"
+echo "refbuf_s1_slope_mv_per_ps = $&s1_slope_mv_per_ps"
+echo "refbuf_rin_slope_mv_per_ps = $&rin_slope_mv_per_ps"
+echo "refbuf_jitter_0p8_ps = $&refbuf_jitter_0p8_ps"
 .endc
 .end

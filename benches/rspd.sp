@@ -39,34 +39,49 @@ Xhi refhi selhi phhi outhi vreg 0 rspd
 set num_threads=1
 tran 1p 40n 0 2p
 
-* tracking time constant: e^-1 to e^-2 of a 40 mV step on ref at 23 ns
-let v0_lo = v(reflo)[0]
-let a1_lo = v0_lo + 0.04*(1-exp(-1))
-let a2_lo = v0_lo + 0.04*(1-exp(-2))
-meas tran t1_lo when v(xlo.capa)=$&a1_lo rise=1 from=23n
-meas tran t2_lo when v(xlo.capa)=$&a2_lo rise=1 from=23n
+* tracking lag to a 40 mV step on ref at 23 ns, as the area between each node and its final value
+* (the Elmore delay, which equals tau for one pole), from the port to the local node and on to the
+* capacitor
+meas tran final_lo find v(reflo) at=24.9n
+meas tran start_lo find v(reflo) at=22.99n
+meas tran area_ref_lo integ v(reflo) from=23n to=24.9n
+meas tran area_local_lo integ v(xlo.local) from=23n to=24.9n
+meas tran area_cap_lo integ v(xlo.capa) from=23n to=24.9n
 meas tran held_lo find v(xlo.capa) at=26n
-meas tran ref_lo find v(reflo) at=24.9n
-let tau_lo = (t2_lo - t1_lo)*1e12
-let pedestal_lo = (held_lo - ref_lo)*1e3
-let v0_mi = v(refmi)[0]
-let a1_mi = v0_mi + 0.04*(1-exp(-1))
-let a2_mi = v0_mi + 0.04*(1-exp(-2))
-meas tran t1_mi when v(xmi.capa)=$&a1_mi rise=1 from=23n
-meas tran t2_mi when v(xmi.capa)=$&a2_mi rise=1 from=23n
+let size_lo = final_lo - start_lo
+let lag_ref_lo = (final_lo*1.9e-9 - area_ref_lo)/size_lo
+let lag_local_lo = (final_lo*1.9e-9 - area_local_lo)/size_lo
+let lag_cap_lo = (final_lo*1.9e-9 - area_cap_lo)/size_lo
+let switch_lo = (lag_cap_lo - lag_local_lo)*1e12
+let track_lo = (lag_cap_lo - lag_ref_lo)*1e12
+let pedestal_lo = (held_lo - final_lo)*1e3
+meas tran final_mi find v(refmi) at=24.9n
+meas tran start_mi find v(refmi) at=22.99n
+meas tran area_ref_mi integ v(refmi) from=23n to=24.9n
+meas tran area_local_mi integ v(xmi.local) from=23n to=24.9n
+meas tran area_cap_mi integ v(xmi.capa) from=23n to=24.9n
 meas tran held_mi find v(xmi.capa) at=26n
-meas tran ref_mi find v(refmi) at=24.9n
-let tau_mi = (t2_mi - t1_mi)*1e12
-let pedestal_mi = (held_mi - ref_mi)*1e3
-let v0_hi = v(refhi)[0]
-let a1_hi = v0_hi + 0.04*(1-exp(-1))
-let a2_hi = v0_hi + 0.04*(1-exp(-2))
-meas tran t1_hi when v(xhi.capa)=$&a1_hi rise=1 from=23n
-meas tran t2_hi when v(xhi.capa)=$&a2_hi rise=1 from=23n
+let size_mi = final_mi - start_mi
+let lag_ref_mi = (final_mi*1.9e-9 - area_ref_mi)/size_mi
+let lag_local_mi = (final_mi*1.9e-9 - area_local_mi)/size_mi
+let lag_cap_mi = (final_mi*1.9e-9 - area_cap_mi)/size_mi
+let switch_mi = (lag_cap_mi - lag_local_mi)*1e12
+let track_mi = (lag_cap_mi - lag_ref_mi)*1e12
+let pedestal_mi = (held_mi - final_mi)*1e3
+meas tran final_hi find v(refhi) at=24.9n
+meas tran start_hi find v(refhi) at=22.99n
+meas tran area_ref_hi integ v(refhi) from=23n to=24.9n
+meas tran area_local_hi integ v(xhi.local) from=23n to=24.9n
+meas tran area_cap_hi integ v(xhi.capa) from=23n to=24.9n
 meas tran held_hi find v(xhi.capa) at=26n
-meas tran ref_hi find v(refhi) at=24.9n
-let tau_hi = (t2_hi - t1_hi)*1e12
-let pedestal_hi = (held_hi - ref_hi)*1e3
+let size_hi = final_hi - start_hi
+let lag_ref_hi = (final_hi*1.9e-9 - area_ref_hi)/size_hi
+let lag_local_hi = (final_hi*1.9e-9 - area_local_hi)/size_hi
+let lag_cap_hi = (final_hi*1.9e-9 - area_cap_hi)/size_hi
+let switch_hi = (lag_cap_hi - lag_local_hi)*1e12
+let track_hi = (lag_cap_hi - lag_ref_hi)*1e12
+let pedestal_hi = (held_hi - final_hi)*1e3
+let network_mi = (lag_local_mi - lag_ref_mi)*1e12
 
 * selpulse fall to the switch opening (gate within 0.45 V of the capacitor), both sides
 meas tran tsel_a when v(selmi)={vreg/2} fall=3
@@ -87,9 +102,13 @@ let cph_ff = qph/vsupply*1e15
 meas tran isup avg i(Vsup) from=20n to=40n
 let supply_ua = isup*1e6
 
-echo "tau_lo_ps = $&tau_lo"
-echo "tau_mid_ps = $&tau_mi"
-echo "tau_hi_ps = $&tau_hi"
+echo "switch_lag_lo_ps = $&switch_lo"
+echo "switch_lag_mid_ps = $&switch_mi"
+echo "switch_lag_hi_ps = $&switch_hi"
+echo "track_lag_lo_ps = $&track_lo"
+echo "track_lag_mid_ps = $&track_mi"
+echo "track_lag_hi_ps = $&track_hi"
+echo "network_lag_ps = $&network_mi"
 echo "pedestal_lo_mv = $&pedestal_lo"
 echo "pedestal_mid_mv = $&pedestal_mi"
 echo "pedestal_hi_mv = $&pedestal_hi"

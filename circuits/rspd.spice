@@ -1,6 +1,13 @@
 * Ping-pong reference sampler with bootstrapped track switches
 .subckt rspd ref selpulse ph out vreg vss
 
+* local copy of ref
+* The switches sit behind their own RC so that the kick of one sampler letting go lands on its own
+* capacitor. The other sampler on ref_s sees it only through two 60 ps sections, after it has settled.
+XRC ref local vss sky130_fd_pr__res_high_po w=5.73 l=0.9 $ 124 ohm with its contacts, wide for matching
+XCL local vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.5 pF, feeds the switch's charge at the release
+Cw20 local vss 3f $ wire
+
 * phase and selpulse decode
 XMPPH phb ph vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both share gates
 XMNPH phb ph vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both share gates
@@ -51,7 +58,7 @@ XMTOPA gatea ctla boota boota sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=
 * The control pulls down to the bottom plate, not to vss, to keep MTOP within 1.8 V.
 XMCNA ctla tracka bota vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XMCPA ctla tracka vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-XMBOTA bota gatea ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate follows ref
+XMBOTA bota gatea local vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate follows local
 * The reset turns off with hold but on only after late, so ref is not loaded while the gate falls.
 XMRS1A bota holda rstacka vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the bottom plate
 XMRS2A rstacka latea vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MRS1
@@ -65,7 +72,7 @@ Cw16A mida vss 1f $ wire
 Cw17A rstacka vss 1f $ wire
 
 * sampling
-XMSWA capa gatea ref vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 70 ohm
+XMSWA capa gatea local vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 70 ohm
 * Half-size dummy on hold takes up the channel charge that MSW leaves on the capacitor.
 XMDMA capa holda capa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of MSW
 XCSA capa vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, 117 uV kT/C
@@ -116,7 +123,7 @@ XMTOPB gateb ctlb bootb bootb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=
 * The control pulls down to the bottom plate, not to vss, to keep MTOP within 1.8 V.
 XMCNB ctlb trackb botb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XMCPB ctlb trackb vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-XMBOTB botb gateb ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate follows ref
+XMBOTB botb gateb local vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate follows local
 * The reset turns off with hold but on only after late, so ref is not loaded while the gate falls.
 XMRS1B botb holdb rstackb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the bottom plate
 XMRS2B rstackb lateb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MRS1
@@ -130,7 +137,7 @@ Cw16B midb vss 1f $ wire
 Cw17B rstackb vss 1f $ wire
 
 * sampling
-XMSWB capb gateb ref vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 70 ohm
+XMSWB capb gateb local vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 70 ohm
 * Half-size dummy on hold takes up the channel charge that MSW leaves on the capacitor.
 XMDMB capb holdb capb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of MSW
 XCSB capb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, 117 uV kT/C

@@ -13,3 +13,5 @@ We measure refbuf_advance_ps from the sine's rising crossing at the pad to refcl
 | fast | 1178 | 1192 | 1205 | refbuf bench, fast |
 
 The lead follows the corner of the kit's resistor and MIM capacitor, and the slicer is slower at slow, so both move the advance the same way. The spread of about +/-200 ps around typical is left to the DTC and the oscillator trim. Note that the sine at ref_s also leads the pad, by about 150 ps, through CC1 and RB1 (a 10 MHz corner), so by that estimate refclk leads the sampled sine by about 830 ps at typical.
+
+Each sampler now reaches ref_s through its own RC, and the two 0.5 pF capacitors load ref_s behind CC1. The held sine therefore lags by more than it did. At the same selpulse timing the loop's sampler holds about 23 mV less at 0.8 Vpp (sampler pair bench, typical), and the filtered level in the refbuf bench fell from 0.755 to 0.718 V at 1.0 Vpp (refbuf bench, typical). The buffer's own advance did not change.
