@@ -27,6 +27,10 @@ Rctrl vctrl_source vctrl_in 10k
 Xfilter vctrl_in vctrl 0 loop_filter
 Cwire_vctrl vctrl 0 20f
 
+* Holds VCTRL still at the tank's second harmonic for one run. It stays at 1 aF otherwise, and
+* has no effect on the DC operating point.
+Cstill vctrl 0 1a
+
 * static codes, trim at 16
 Vband0 band0_source 0 0
 Vband1 band1_source 0 0
@@ -96,6 +100,13 @@ foreach offset -0.16 -0.05 0 0.05 0.16
  wrdata osc_b1000_v{$offset}.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
  destroy all
 end
+
+* band 8 at vcm again, VCTRL held still, for the frequency shift the ripple causes
+alter vctrl dc = 0
+alter cstill = 100p
+tran 5p 15n 0 5p
+wrdata still_b1000_v0.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+destroy all
 .endc
 
 .end

@@ -70,6 +70,29 @@ echo "buffer_gain_high = $&gain_hi"
 echo "ota_current_ua = $&i_ota_ua"
 echo "ota_current_high_ua = $&i_ota_hi_ua"
 
+* gain from the buffer input to the latch input, against its value at vcm
+let latch_gain = deriv(v(xcmp.fp))
+let tail_room = v(vota) - v(xotap.tail)
+let ntail_room = v(xotap.ntail)
+meas dc g_lo find latch_gain at=$&lo
+meas dc g_mid find latch_gain at=$&mid
+meas dc g_hi find latch_gain at=$&hi
+meas dc room_hi find tail_room at=$&hi
+meas dc nroom_hi find ntail_room at=$&hi
+meas dc fp_lo find v(xcmp.fp) at=$&lo
+meas dc fp_hi find v(xcmp.fp) at=$&hi
+let ratio_lo = g_lo/g_mid
+let ratio_hi = g_hi/g_mid
+let room_hi_mv = 1000*room_hi
+let nroom_hi_mv = 1000*nroom_hi
+echo "latch_gain_mid = $&g_mid"
+echo "latch_gain_ratio_low = $&ratio_lo"
+echo "latch_gain_ratio_high = $&ratio_hi"
+echo "latch_input_low_v = $&fp_lo"
+echo "latch_input_high_v = $&fp_hi"
+echo "tail_room_high_mv = $&room_hi_mv"
+echo "ntail_room_high_mv = $&nroom_hi_mv"
+
 * settling and charge sharing, 0.3 V between the filters
 alterparam dv_in = 0.3
 reset

@@ -1,4 +1,4 @@
-* StrongARM comparator behind level-shifting followers, NAND SR latch, 4-bit offset trim
+* StrongARM comparator behind resistive level shifts, NAND SR latch, 4-bit offset trim
 .subckt comparator inp inn clk trim0 trim1 trim2 trim3 out vreg vss
 
 * clock buffer
@@ -17,67 +17,65 @@ XTP2 trimb2 trim2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XTN3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTN0
 XTP3 trimb3 trim3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTP0
 
-* level-shifting followers
-* The StrongARM pair starves below about 0.55 V, so both inputs are shifted up by a
-* follower whose current falls as its output nears vreg, which keeps the top of the range.
-XFP vss inp fp fp sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ weak inversion, shift about 0.4 V at the bottom of the range
-XFN vss inn fn fn sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XFP
-XRP vreg fp vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.7 $ 60 kohm, 10 uA at the bottom of the range, recovers from kickback within a reset phase
-XRN vreg fn vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.7 $ matches XRP
-XCP fp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, absorbs the kickback of the latch pair
-XCN fn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ matches XCP
+* level shift
+* Each input reaches the latch through a divider to vreg, 80 kohm from the input and 120 kohm
+* from vreg, so the latch sees 0.6 of the input plus 0.4 of vreg. That maps the hold range onto
+* about 0.85 to 1.20 V at ss -40 C, where the latch decides quickly, with the same gain over the
+* whole range. A source follower needs more than 0.4 V at ss -40 C and runs out of room at the top.
+XRBP vreg fp vss sky130_fd_pr__res_xhigh_po w=0.69 l=41.4 $ 120 kohm
+XRBN vreg fn vss sky130_fd_pr__res_xhigh_po w=0.69 l=41.4 $ matches XRBP
+XR1P fp mp vss sky130_fd_pr__res_xhigh_po w=0.69 l=22.08 $ 64 kohm
+XR1N fn mn vss sky130_fd_pr__res_xhigh_po w=0.69 l=22.08 $ matches XR1P
+XR2P mp inp vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.52 $ 16 kohm, sets the trim step
+XR2N mn inn vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.52 $ matches XR2P
+XCP fp vss sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ 10 fF, absorbs part of the kickback, small so the OTA sees a 1 ns load
+XCN fn vss sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ matches XCP
 
-* trim segments, steered between the followers
-* Bit i places 2^i units on the inp follower when set and on the inn follower when clear.
-* Segments are built from equal 0.42 um units, because wider devices gave less than their
-* share of threshold shift (narrow-width effect).
-* One unit always sits on the inn side, so code 8 is balanced and each code above 8 raises
-* the threshold (inp - inn) by one step.
-XSP0a segp0 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit device, equal widths keep the binary weights
-XWP0 segp0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its segment
-XSN0a segn0 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP0
-XWN0 segn0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its segment
-XSP1a segp1 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 1 of 2
-XSP1b segp1 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 2 of 2
-XWP1 segp1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with its segment
-XSN1a segn1 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP1
-XSN1b segn1 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP1
-XWN1 segn1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with its segment
-XSP2a segp2 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 1 of 4
-XSP2b segp2 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 2 of 4
-XSP2c segp2 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 3 of 4
-XSP2d segp2 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 4 of 4
-XWP2 segp2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with its segment
-XSN2a segn2 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP2
-XSN2b segn2 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP2
-XSN2c segn2 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP2
-XSN2d segn2 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP2
-XWN2 segn2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with its segment
-XSP3a segp3 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 1 of 8
-XSP3b segp3 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 2 of 8
-XSP3c segp3 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 3 of 8
-XSP3d segp3 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 4 of 8
-XSP3e segp3 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 5 of 8
-XSP3f segp3 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 6 of 8
-XSP3g segp3 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 7 of 8
-XSP3h segp3 inp fp fp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit 8 of 8
-XWP3 segp3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with its segment
-XSN3a segn3 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP3
-XSN3b segn3 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP3
-XSN3c segn3 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP3
-XSN3d segn3 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP3
-XSN3e segn3 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP3
-XSN3f segn3 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP3
-XSN3g segn3 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP3
-XSN3h segn3 inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XSP3
-XWN3 segn3 trimb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with its segment
-XSCa segc inn fn fn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centring unit
-XWC segc vreg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, matches the segment switches
+* trim reference
+* The unit current is (vreg - Vgs)/200 kohm/45. It falls at ss -40 C, and the step is sized so
+* that code 15 still reaches 15 mV there.
+XRB vreg nb vss sky130_fd_pr__res_xhigh_po w=0.69 l=69 $ 200 kohm, 5 uA
+XBN nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit reference diode, lvt for the most current at ss -40 C
+
+* trim units
+* Every side has sixteen sinks of about 100 nA. A unit drawn from mp lowers its side's latch
+* input, and one drawn from the input itself does nothing, so a unit that moves changes the
+* threshold by about 2.4 mV at ss -40 C, 3 mV at typical and 3.7 mV at fast. On the inp side
+* bit i draws its 2^i units from mp when set, on the inn side from mn when clear. The sixteenth
+* unit sits on mn for good, so code 8 is balanced and each code above 8 raises the threshold
+* (inp - inn) by one step.
+* The switches are lvt nfets, and they pass the input's whole range with their gates at vreg.
+XUP0 up0 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/45 of XBN
+XWP0a mp trim0 up0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries one unit
+XWP0b inp trimb0 up0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XUN0 un0 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XUP0
+XWN0a mn trimb0 un0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWN0b inn trim0 un0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XUP1 up1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ 2 units
+XWP1a mp trim1 up1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWP1b inp trimb1 up1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XUN1 un1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ 2 units
+XWN1a mn trimb1 un1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWN1b inn trim1 un1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XUP2 up2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ 4 units
+XWP2a mp trim2 up2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWP2b inp trimb2 up2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XUN2 un2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ 4 units
+XWN2a mn trimb2 un2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWN2b inn trim2 un2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XUP3 up3 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ 8 units
+XWP3a mp trim3 up3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWP3b inp trimb3 up3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XUN3 un3 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ 8 units
+XWN3a mn trimb3 un3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XWN3b inn trim3 un3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XUPC inp nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteenth unit, on the input end
+XUNC mn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ centring unit
 
 * StrongARM latch, evaluates while clk is high
 XTAIL tail clki vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, limits the tail current so the pair integrates before the latch fires
-XIP dp fp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long enough for matching
-XIN dn fn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XIP
+XIP dp fp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, quick at the bottom of the range at ss -40 C, long enough for matching
+XIN dn fn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XIP
 XLNP xa xb dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
 XLNN xb xa dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XLNP
 XLPP xa xb vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
@@ -135,13 +133,16 @@ Cw13 trimb0 vss 1f $ wire
 Cw14 trimb1 vss 1f $ wire
 Cw15 trimb2 vss 1f $ wire
 Cw16 trimb3 vss 1f $ wire
-Cw17 segp0 vss 0.5f $ wire
-Cw18 segn0 vss 0.5f $ wire
-Cw19 segp1 vss 0.5f $ wire
-Cw20 segn1 vss 0.5f $ wire
-Cw21 segp2 vss 0.5f $ wire
-Cw22 segn2 vss 0.5f $ wire
-Cw23 segp3 vss 0.5f $ wire
-Cw24 segn3 vss 0.5f $ wire
+Cw17 up0 vss 0.5f $ wire
+Cw18 un0 vss 0.5f $ wire
+Cw19 up1 vss 0.5f $ wire
+Cw20 un1 vss 0.5f $ wire
+Cw21 up2 vss 0.5f $ wire
+Cw22 un2 vss 0.5f $ wire
+Cw23 up3 vss 0.5f $ wire
+Cw24 un3 vss 0.5f $ wire
+Cw29 mp vss 1f $ wire
+Cw30 mn vss 1f $ wire
+Cw32 nb vss 2f $ wire
 
 .ends comparator

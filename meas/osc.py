@@ -59,6 +59,7 @@ def point(data, settle_s=SETTLE_S):
         "frequency": (len(rises) - 1) / duration,
         "amplitude": float(differential[cycles].max() - differential[cycles].min()) / 2,
         "node_max": float(max(data["v(p)"][cycles].max(), data["v(n)"][cycles].max())),
+        "vctrl_ripple": float(np.ptp(data["v(vctrl)"][cycles])) / 2,
         "tank_dc": mean((data["v(p)"] + data["v(n)"]) / 2),
         "current": -mean(data["i(vreg)"]),
     }
@@ -113,6 +114,24 @@ def find(points, band, trim=TRIM_CODE, offset=0.0):
     return best
 
 
+def ripple_figures(points, still, band=GAIN_BAND, trim=TRIM_CODE):
+    """VCTRL's ripple in the run at vcm, and the frequency shift it causes against the same run
+    with VCTRL held still, in Hz and as a control voltage through Kvco."""
+    if still["band"] != band or still["trim"] != trim:
+        raise ValueError(f"the still run is band {still['band']} trim {still['trim']}, not {band} {trim}")
+    if abs(still["vctrl"] - still["vcm"]) > HOLD_TOLERANCE_V:
+        raise ValueError("the still run is not at vcm")
+    moving = find(points, band, trim)
+    shift = moving["frequency"] - still["frequency"]
+    kvco = gain(points, band, trim)[0]
+    return {
+        "vctrl_ripple_mv": moving["vctrl_ripple"] * 1e3,
+        "still_ripple_mv": still["vctrl_ripple"] * 1e3,
+        "ripple_shift_mhz": shift / 1e6,
+        "ripple_shift_mv": shift / kvco * 1e3,
+    }
+
+
 def write_table(points, path):
     rows = sorted(points, key=lambda p: (p["trim"], p["band"], p["vctrl"]))
     with open(path, "w", newline="") as handle:
@@ -161,8 +180,9 @@ def main():
     if not directory:
         raise SystemExit("SIGNOFF_DIR is not set")
     points = load(directory)
+    still = load_file(Path(directory) / "still_b1000_v0.dat")
     write_table(points, Path(directory) / "osc_table.csv")
-    for name, value in figures(points).items():
+    for name, value in {**figures(points), **ripple_figures(points, still)}.items():
         print(f"{name} = {value:.6g}")
 
 

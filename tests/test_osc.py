@@ -139,3 +139,37 @@ def test_table_round_trip(tmp_path):
     assert lines[0].startswith("band,trim,vctrl_v")
     assert lines[1].startswith("2,16,") and "3.020000" in lines[1]
     assert lines[2].startswith("3,16,")
+
+
+def gain_points(kvco=100e6, centre=3.2e9):
+    return [osc.point(run(frequency=centre + kvco * offset, vctrl=0.75 + offset)) for offset in (-0.16, -0.05, 0.0, 0.05, 0.16)]
+
+
+def test_ripple_shift_against_still_run():
+    points = gain_points()
+    moving = run(frequency=3.2e9)
+    t = moving["time"]
+    moving["v(vctrl)"] = 0.75 + 0.04 * np.sin(2 * np.pi * 6.4e9 * t)
+    points[2] = osc.point(moving)
+    still = osc.point(run(frequency=3.199e9))
+    result = osc.ripple_figures(points, still)
+    assert result["vctrl_ripple_mv"] == pytest.approx(40, rel=0.01)
+    assert result["still_ripple_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["ripple_shift_mhz"] == pytest.approx(1.0, rel=0.01)
+    assert result["ripple_shift_mv"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_ripple_shift_sign():
+    points = gain_points()
+    still = osc.point(run(frequency=3.201e9))
+    assert osc.ripple_figures(points, still)["ripple_shift_mhz"] == pytest.approx(-1.0, rel=0.01)
+
+
+def test_still_run_in_other_band_raises():
+    with pytest.raises(ValueError):
+        osc.ripple_figures(gain_points(), osc.point(run(band=7)))
+
+
+def test_missing_still_run_raises(tmp_path):
+    with pytest.raises(ValueError):
+        osc.load_file(tmp_path / "still_b1000_v0.dat")
