@@ -1,5 +1,17 @@
 # Output buffer: current above its budget
 
-Two- and three-stage chains from a 4 fF input did not reach the rails at 3.2 GHz and 1.5 V. A 16 um pfet charges 200 fF to only 0.97 V in a half period. The 200 fF load alone takes 0.96 mA at full swing, which leaves 0.24 mA (about 50 fF) for the whole chain, and at this frequency every stage needs a fanout near 2.5. The four-stage chain in the netlist reaches 0.04 to 1.39 V with a 50.0% duty cycle and draws 1.41 mA at the typical corner, above the 1.2 mA budget. Smaller chains (0.93 to 1.25 mA) did not reach 1.3 V or lost the duty cycle (41 to 66%), measured in sweeps of the output buffer testbench at the typical corner.
+The output buffer draws 2.38 mA at typical, twice its 1.2 mA budget (output bench, typical, schematic). At slow it draws 2.18 mA and at fast 2.55 mA. The bench takes the current as the sum of the buffer's pfet drain currents, because the buffer shares vreg with the rest of the clock group. On the old four-stage chain run alone, that sum was within 0.1% of the supply current.
 
-At the slow corner the same chain does not toggle at 3.2 GHz at all (the 50% crossings are never reached in the output buffer testbench). A six-stage chain with a fanout of 2 drew 1.8 to 2.0 mA at the slow corner and still reached only 1.15 V with a 30% duty cycle, so the slow corner needs either a larger current budget or a different output stage.
+The 200 fF load alone takes 0.96 mA at full swing at 3.2 GHz and 1.5 V, which leaves 0.24 mA (about 50 fF switched) for the whole chain. The last stage needs a 56 um pfet to swing 200 fF through 90% of VREG at slow, and its gates are about 110 fF by themselves. Because a stage at slow must stay near fanout 1.7 to finish its swing (see the note "Output buffer at the slow corner"), the chain in front of it adds about as much again.
+
+The four-stage chain that met the budget more nearly (1.41 mA, typical, output buffer testbench with an ideal 40 ps input) did not meet the rows once it was driven by the real tank buffer. In the first form of the output bench it gave 57.1% duty cycle and 75.4% swing at typical and did not toggle at slow. Smaller chains (0.93 to 1.25 mA) had already failed at typical in the output buffer testbench.
+
+## Attempts to lower the current
+
+| Attempt | Typical current (mA) | Result at slow | Run |
+|---|---|---|---|
+| Last two stages 26/7.8 and 48/15.5 um, stage 5 15/3.75 um | 2.16 | swing 92.7%, duty cycle 50.1% | development runs with the ck recorded by the output bench, schematic |
+| Last stage 48/15.5 um | 2.23 | swing 94.9%, duty cycle 50.5% | development runs with the ck recorded by the output bench, schematic |
+| Couplings three times the gate in place of five | 2.34 | swing 90.9%, duty cycle 50.1% | output bench, typical and slow, schematic |
+
+All three meet both rows at slow in these runs, but with less swing to spare than the design in the netlist (98.7% in the same development runs, 96.1% in the output bench), and none comes near 1.2 mA. We see no way to the budget on a 200 fF load at this swing, so the budget has to grow or the load has to shrink.
