@@ -8,6 +8,7 @@ Mimvane injector: pulse width, injection strength and calibration pulse alignmen
 
 * supplies and bias
 Vreg vreg 0 {vreg}
+Vdd vdd 0 {vdd}
 Vinja vinja 0 {vreg}
 XBIAS vcm nbias pbias vreg 0 bias
 Rctrl vcm vctrl 10k
@@ -33,6 +34,20 @@ Cwna na 0 10f
 Cwpb pb 0 10f
 Cwnb nb 0 10f
 
+* Newton starting points
+* The rspd bootstrap plates and the varactor gates have no firm DC level, and without these
+* guesses the operating point fails at some corners.
+.nodeset v(pr)={vreg} v(nr)={vreg} v(pa)={vreg} v(na)={vreg} v(pb)={vreg} v(nb)={vreg}
++ v(vcm)={0.51*vreg} v(vctrl)={0.51*vreg}
++ v(xvcor.gate_pa)={0.82*vreg} v(xvcor.gate_na)={0.82*vreg} v(xvcor.gate_pb)={0.56*vreg} v(xvcor.gate_nb)={0.56*vreg}
++ v(xvcoa.gate_pa)={0.82*vreg} v(xvcoa.gate_na)={0.82*vreg} v(xvcoa.gate_pb)={0.56*vreg} v(xvcoa.gate_nb)={0.56*vreg}
++ v(xvcob.gate_pa)={0.82*vreg} v(xvcob.gate_na)={0.82*vreg} v(xvcob.gate_pb)={0.56*vreg} v(xvcob.gate_nb)={0.56*vreg}
++ v(xsel.bota)=0 v(xsel.botb)=0 v(xsel.boota)={vreg} v(xsel.bootb)={vreg}
++ v(xselc.bota)=0 v(xselc.botb)=0 v(xselc.boota)={vreg} v(xselc.bootb)={vreg}
++ v(xcalr.bota)=0 v(xcalr.botb)=0 v(xcalr.boota)={vreg} v(xcalr.bootb)={vreg}
++ v(xcala.bota)=0 v(xcala.botb)=0 v(xcala.boota)={vreg} v(xcala.bootb)={vreg}
+.option rshunt=1e12 itl1=1000 itl6=1000
+
 * tank buffers, with their loads as 30 fF on ck and 34 fF on ckb (on tank r, the
 * rest beside the real clock selection and the gate copy)
 Xbufr pr nr ckr ckbr vreg 0 tank_buffer
@@ -48,7 +63,9 @@ Cckbb ckbb 0 34f
 * real selpulse on tank r, one window after div rises
 Vdiv div 0 pulse(0 {vreg} 5.5n 30p 30p 20n 40n)
 Xcsl ckr ckbr div 0 selpulse ph clkh vreg 0 csl
-Cselpulse selpulse 0 12f
+Cselpulse selpulse 0 20f
+Xsel vcm selpulse ph outsel vreg 0 rspd
+Voutsel outsel 0 {vreg/2}
 Cph ph 0 10f
 Cclkh clkh 0 20f
 
@@ -62,7 +79,9 @@ XSCPS selcopy gatec vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 XSCNS selcopy gatec 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cwgc1 gc1 0 0.5f
 Cwgatec gatec 0 1.5f
-Cselcopy selcopy 0 12f
+Cselcopy selcopy 0 20f
+Xselc vcm selcopy ph outselc vreg 0 rspd
+Voutselc outselc 0 {vreg/2}
 
 * trig edges through copies of the DTC output stage
 Vsrcr srcr 0 pulse({vreg} 0 10n 30p 30p 2n 20n)
@@ -80,14 +99,20 @@ Cwtriga triga 0 4f
 Cwtrigb trigb 0 4f
 
 * injectors
-Rena vreg ena 1k
-Renb vreg enb 1k
+Rena vdd ena 1k
+Renb vdd enb 1k
 Xinjr trigr 0 pr nr calr vreg 0 injector
 Xinja triga ena pa na cala vinja 0 injector
 Xinjb trigb enb pb nb calb vreg 0 injector
-Ccalr calr 0 12f
-Ccala cala 0 12f
-Ccalb calb 0 12f
+
+* the compared pulses drive a sampler and the wire to it, as in the top level
+Ccalr calr 0 20f
+Ccala cala 0 20f
+Ccalb calb 0 20f
+Xcalr vcm calr ph outcalr vreg 0 rspd
+Xcala vcm cala ph outcala vreg 0 rspd
+Voutcalr outcalr 0 {vreg/2}
+Voutcala outcala 0 {vreg/2}
 
 .csparam vreg_level = {vreg}
 .csparam offset_s = {offset}
@@ -110,8 +135,8 @@ tran 1p 6.5n 0 2p
 let half = 0.5*vr
 let dr = v(pr) - v(nr)
 meas tran tx when dr=0 fall=1 td=$&t0
-meas tran tga_fall when v(xinja.g1)=half fall=1 td=5.5n
-meas tran tga_rise when v(xinja.g1)=half rise=1 td=5.5n
+meas tran tga_fall when v(xinja.g)=half fall=1 td=5.5n
+meas tran tga_rise when v(xinja.g)=half rise=1 td=5.5n
 let delay = 0.5*(tga_fall + tga_rise) - tsrc
 set txs = "$&tx"
 set delays = "$&delay"
@@ -132,12 +157,12 @@ let dr = v(pr) - v(nr)
 let da = v(pa) - v(na)
 let db = v(pb) - v(nb)
 meas tran ttriga when v(triga)=half rise=1 td=5.5n
-meas tran tfa when v(xinja.g1)=half fall=1 td=5.5n
-meas tran tra when v(xinja.g1)=half rise=1 td=5.5n
-meas tran tfb when v(xinjb.g1)=half fall=1 td=5.5n
-meas tran trb when v(xinjb.g1)=half rise=1 td=5.5n
-meas tran gmin min v(xinja.g1) from=5.5n to=7n
-meas tran gminr min v(xinjr.g1) from=5.5n to=8.6n
+meas tran tfa when v(xinja.g)=half fall=1 td=5.5n
+meas tran tra when v(xinja.g)=half rise=1 td=5.5n
+meas tran tfb when v(xinjb.g)=half fall=1 td=5.5n
+meas tran trb when v(xinjb.g)=half rise=1 td=5.5n
+meas tran gmin min v(xinja.g) from=5.5n to=7n
+meas tran gminr min v(xinjr.g) from=5.5n to=8.6n
 meas tran tcalr when v(calr)=half fall=1 td=5.5n
 meas tran tcalr_rise when v(calr)=half rise=1 td=5.5n
 meas tran tcala when v(cala)=half fall=1 td=5.5n
@@ -145,6 +170,8 @@ meas tran tsel when v(selpulse)=half fall=1 td=5.5n
 meas tran tselr when v(selpulse)=half rise=1 td=5.5n
 let tprev = tsel - 150p
 meas tran tcksel when v(ckr)=half fall=1 td=$&tprev
+let tprevx = tcksel - 250p
+meas tran txsel when dr=0 fall=1 td=$&tprevx
 let centre_a = 0.5*(tfa + tra)
 let centre_b = 0.5*(tfb + trb)
 let txback = $txs - 100p
@@ -186,7 +213,7 @@ let cal_delay_ps = (tcalr - centre_a)*1e12
 let cal_delay_en_ps = (tcala - centre_a)*1e12
 let cal_width_ps = (tcalr - tcalr_rise)*1e12
 let sel_width_ps = (tsel - tselr)*1e12
-let sel_delay_ps = (tsel - tcksel + tck - txr)*1e12
+let sel_delay_ps = (tsel - txsel)*1e12
 let sel_copy_delay_ps = (tselc - txr)*1e12
 let ck_delay_ps = (tck - txr)*1e12
 let cal_error_ps = cal_delay_ps - sel_copy_delay_ps
@@ -198,7 +225,7 @@ let shift_before_ps = shift_b*1e12
 let centre_error_ps = centre_error*1e12
 let gate_min_v = gmin
 let gate_off_min_v = gminr
-wrdata inj_run2.txt dr da db v(ckr) v(selpulse) v(xcsl.en) v(xbufr.an) v(xbufr.fn) v(xinja.g1) v(triga) v(calr) v(xinja.fast) v(xinja.late) v(xinja.rest)
+wrdata inj_run2.txt dr da db v(ckr) v(selpulse) v(xcsl.en) v(xbufr.an) v(xbufr.fn) v(xinja.g) v(triga) v(calr) v(xinja.fast) v(xinja.late) v(xinja.rest)
 
 echo "pulse_width_ps = $&width_ps"
 echo "gate_min_v = $&gate_min_v"

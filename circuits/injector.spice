@@ -33,91 +33,16 @@ Cwrest rest vss 4f $ wire
 Cwz z vss 2f $ wire
 Cwlate late vss 4f $ wire
 
-* switch segments
-XMA1 g1 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB1 g1 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN1 g1 fast h1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM1 h1 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS1 p g1 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh1 h1 vss 0.5f $ wire
-Cwg1 g1 vss 1.5f $ wire
-XMA2 g2 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB2 g2 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN2 g2 fast h2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM2 h2 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS2 p g2 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh2 h2 vss 0.5f $ wire
-Cwg2 g2 vss 1.5f $ wire
-XMA3 g3 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB3 g3 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN3 g3 fast h3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM3 h3 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS3 p g3 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh3 h3 vss 0.5f $ wire
-Cwg3 g3 vss 1.5f $ wire
-XMA4 g4 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB4 g4 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN4 g4 fast h4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM4 h4 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS4 p g4 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh4 h4 vss 0.5f $ wire
-Cwg4 g4 vss 1.5f $ wire
-XMA5 g5 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB5 g5 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN5 g5 fast h5 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM5 h5 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS5 p g5 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh5 h5 vss 0.5f $ wire
-Cwg5 g5 vss 1.5f $ wire
-XMA6 g6 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB6 g6 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN6 g6 fast h6 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM6 h6 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS6 p g6 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh6 h6 vss 0.5f $ wire
-Cwg6 g6 vss 1.5f $ wire
-XMA7 g7 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB7 g7 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN7 g7 fast h7 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM7 h7 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS7 p g7 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh7 h7 vss 0.5f $ wire
-Cwg7 g7 vss 1.5f $ wire
-XMA8 g8 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB8 g8 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN8 g8 fast h8 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM8 h8 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS8 p g8 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh8 h8 vss 0.5f $ wire
-Cwg8 g8 vss 1.5f $ wire
-XMA9 g9 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB9 g9 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN9 g9 fast h9 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM9 h9 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS9 p g9 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh9 h9 vss 0.5f $ wire
-Cwg9 g9 vss 1.5f $ wire
-XMA10 g10 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB10 g10 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN10 g10 fast h10 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM10 h10 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS10 p g10 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh10 h10 vss 0.5f $ wire
-Cwg10 g10 vss 1.5f $ wire
-XMA11 g11 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB11 g11 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN11 g11 fast h11 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM11 h11 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS11 p g11 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh11 h11 vss 0.5f $ wire
-Cwg11 g11 vss 1.5f $ wire
-XMA12 g12 fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate between pulses
-XMB12 g12 rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ restores the gate in about 25 ps
-XMN12 g12 fast h12 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pulls the gate down in about 20 ps
-XMM12 h12 late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ regular threshold, lets go early in the fall of late
-XMS12 p g12 n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twelve segments give a strength near 0.35
-Cwh12 h12 vss 0.5f $ wire
-Cwg12 g12 vss 1.5f $ wire
+* switch, twelve equal segments
+* Each line stands for twelve devices in parallel (m), one per segment, with the
+* junction areas of one segment's device.
+XMA g fast vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 mult=12 $ holds the gate between pulses
+XMB g rest vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 m=12 mult=12 $ restores the gate in about 25 ps
+XMN g fast h vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12 $ pulls the gate down in about 20 ps
+XMM h late vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=12 mult=12 $ regular threshold, lets go early in the fall of late
+XMS p g n vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12 $ twelve segments give a strength near 0.35
+Cwh h vss 6f $ wire, twelve segments
+Cwg g vss 18f $ wire, twelve segments
 
 * calibration pulse
 * Runs whether or not en is high, from its own input stages so that en cannot load it.
@@ -134,39 +59,67 @@ XMCFP c0 cx vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.
 XMCFN c0 cx vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast driver copy at a quarter
 Cwcxe cxe vss 0.5f $ wire
 Cwcx cx vss 1.5f $ wire
-XCC0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ slows c0 toward the edge of fast
+XMCG vss c0 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gate load as on fast, source and drain tied
 
-* delay to match the tank buffer's input stages
-XMC1P c1 c0 vreg vreg sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ with XCC0, sets the sampling delay at typical
-XMC1N c1 c0 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ with XCC0, sets the sampling delay at typical
-Cwc1 c1 vss 1f $ wire
-XMC2P c2 c1 vreg vreg sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ with XCC0, sets the sampling delay at typical
-XMC2N c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ with XCC0, sets the sampling delay at typical
-Cwc2 c2 vss 1f $ wire
-XMC3P c3 c2 vreg vreg sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ with XCC0, sets the sampling delay at typical
-XMC3N c3 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ with XCC0, sets the sampling delay at typical
-Cwc3 c3 vss 1f $ wire
-XMC4P c4 c3 vreg vreg sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ with XCC0, sets the sampling delay at typical
-XMC4N c4 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ with XCC0, sets the sampling delay at typical
-Cwc4 c4 vss 1f $ wire
-XMC5P c5 c4 vreg vreg sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ with XCC0, sets the sampling delay at typical
-XMC5N c5 c4 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ with XCC0, sets the sampling delay at typical
-Cwc5 c5 vss 1f $ wire
+* replica bias, as the tank buffer's
+XRBP vbr vbr vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XRBR vbr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ as the tank buffer XRR
+Cwvbr vbr vss 1f $ wire
+XCBR vbr vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds vbr against the drain edges
 
-* copy of the tank buffer's last two stages, dc-coupled
-XMRFP rfn c5 vreg vreg sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ tank buffer XPFN
-XMRFN rfn c5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tank buffer XNFN
-XMROP rck rfn vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tank buffer XPON
-XMRON rck rfn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tank buffer XNON
-Cwrfn rfn vss 1.5f $ wire
+* delay stages
+* d2 rises on the mirror current alone, with no coupling to its pfet gate, because that edge moves
+* with the corner about as the tank buffer's sine-driven stages do. A kicked gate moves like a plain
+* inverter. The two split-gate stages after it square the edge up.
+XD1N d1 c0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall
+XD1P d1 vbr vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two mirror units, untimed edge
+Cwd1 d1 vss 1f $ wire
+XD2N d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets d2
+XD2P d2 vbr vreg vreg sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ its current sets the rise of d2
+Cwd2 d2 vss 1f $ wire
+XD3C gd3 d2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ coupling, small to keep the load on d2 low
+XD3R gd3 vbr vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ mirror bias
+XD3N d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular threshold
+XD3P d3 gd3 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three mirror units
+Cwd3 d3 vss 1f $ wire
+XD4C gd4 d3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ coupling
+XD4R gd4 vbr vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ mirror bias
+XD4N d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular threshold
+XD4P d4 gd4 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three mirror units
+Cwd4 d4 vss 1f $ wire
+
+* replica of the tank buffer's input stage
+* The nfet gate is driven directly, because an AC-coupled, self-biased gate would idle at
+* mid-rail between calibration edges. The pfet gate is coupled and mirror-biased as in the tank buffer.
+XRCA gra d4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ tank buffer XCPN
+XRRA gra vbr vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ tank buffer XRPN
+XRAN ra d4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tank buffer XNAN
+XRAP ra gra vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tank buffer XPAN
+Cwgra gra vss 1f $ wire
+Cwra ra vss 1.5f $ wire
+
+* replica of the second stage
+XRCF grf ra sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ tank buffer XCFN
+XRRF grf vbr vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ tank buffer XRFN
+XRFN rf ra vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tank buffer XNFN
+XRFP rf grf vreg vreg sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ tank buffer XPFN
+Cwgrf grf vss 1f $ wire
+Cwrf rf vss 1.5f $ wire
+
+* replica of the output stage, dc-coupled
+* MOS gate loads, not a MIM cap, because ck is loaded by gates and wire and a MIM cap follows
+* the cap corner instead.
+XROP rck rf vreg vreg sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ tank buffer XPON
+XRON rck rf vss vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ tank buffer XNON
 Cwrck rck vss 3f $ wire
-XCRCK rck vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ divider and output buffer load on ck
+XMRKN vss rck vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load of the divider and output buffer on ck
+XMRKP vreg rck vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load of the divider and output buffer on ck
 
-* copy of the selpulse gate, opened one delay stage ahead
+* replica of the selpulse gate, opened by c0
 XMRG1P rgate rck vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock selection XPG1
-XMRG2P rgate c4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clock selection XPG2
+XMRG2P rgate c0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clock selection XPG2
 XMRG1N rgate rck rg1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock selection XNG1
-XMRG2N rg1 c4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock selection XNG2
+XMRG2N rg1 c0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock selection XNG2
 XMRSP calpulse rgate vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ clock selection XPS
 XMRSN calpulse rgate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock selection XNS
 Cwrg1 rg1 vss 0.5f $ wire
