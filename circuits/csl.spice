@@ -1,21 +1,20 @@
 * Clock selection and ping-pong phase
 .subckt csl ck ckb div refclk selpulse ph clkh vreg vss
 
-* div is retimed by three TSPC flip-flops on the rising edge of ckb (the falling edge of ck).
-* A TSPC output floats once ckb falls, so a late or marginal q1 could be read as two different
-* levels by two loads. q1 and q2 therefore each drive one inverter only, and the window is formed
-* from s2 and q3, two samples after div first meets the clock.
+* A TSPC output floats once ckb falls, so a late q could be read as two different levels by two
+* loads. Each flip-flop output here drives exactly one gate, and the window is formed from s2 and q3,
+* two samples after div first meets ckb.
 
 * first stage, samples div
-XP11 x1 div vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ stacked pull-up settles a within the low half of ckb when cold
-XP21 a1 ckb x1 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ stacked pull-up settles a within the low half of ckb when cold
+XP11 x1 div vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ a settles within the low half of ckb when cold
+XP21 a1 ckb x1 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ a settles within the low half of ckb when cold
 XN11 a1 div vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ minimum
 XP31 b1 ckb vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ precharges b within half a period
 XN21 b1 a1 y1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ discharges b early in the high half
 XN31 y1 ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ discharges b early in the high half
-XP41 q1 b1 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ q settles before ckb falls, q floats after
-XN41 q1 ckb z1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ minimum stack for the falling q
-XN51 z1 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ minimum stack for the falling q
+XP41 q1 b1 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ q settles before ckb falls
+XN41 q1 ckb z1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ falling q
+XN51 z1 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ falling q
 Cwa1 a1 vss 1f $ wire
 Cwb1 b1 vss 1f $ wire
 Cwq1 q1 vss 1f $ wire
@@ -24,32 +23,32 @@ XNI1 s1 q1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad={0.5*0.29} as={0.
 Cws1 s1 vss 1f $ wire
 
 * second stage, resolves a marginal first sample
-XP12 x2 s1 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ stacked pull-up settles a within the low half of ckb when cold
-XP22 a2 ckb x2 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ stacked pull-up settles a within the low half of ckb when cold
+XP12 x2 s1 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ a settles within the low half of ckb when cold
+XP22 a2 ckb x2 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ a settles within the low half of ckb when cold
 XN12 a2 s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ minimum
 XP32 b2 ckb vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ precharges b within half a period
 XN22 b2 a2 y2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ discharges b early in the high half
 XN32 y2 ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ discharges b early in the high half
-XP42 q2 b2 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ q settles before ckb falls, q floats after
-XN42 q2 ckb z2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ minimum stack for the falling q
-XN52 z2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ minimum stack for the falling q
+XP42 q2 b2 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ q settles before ckb falls
+XN42 q2 ckb z2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ falling q
+XN52 z2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ falling q
 Cwa2 a2 vss 1f $ wire
 Cwb2 b2 vss 1f $ wire
 Cwq2 q2 vss 1f $ wire
-XPI2 s2 q2 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ drives the third stage and the window gate
-XNI2 s2 q2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ drives the third stage and the window gate
+XPI2 s2 q2 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ fast rise of s2 opens the window early
+XNI2 s2 q2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)} $ drives the third stage and the window gate
 Cws2 s2 vss 1f $ wire
 
 * third stage, one period later
-XP13 x3 s2 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ stacked pull-up settles a within the low half of ckb when cold
-XP23 a3 ckb x3 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ stacked pull-up settles a within the low half of ckb when cold
+XP13 x3 s2 vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ light load on s2
+XP23 a3 ckb x3 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ light load on s2
 XN13 a3 s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ minimum
 XP33 b3 ckb vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ precharges b within half a period
 XN23 b3 a3 y3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ discharges b early in the high half
 XN33 y3 ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ discharges b early in the high half
-XP43 q3 b3 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ q settles before ckb falls, q floats after
-XN43 q3 ckb z3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ minimum stack for the falling q
-XN53 z3 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ minimum stack for the falling q
+XP43 q3 b3 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ q settles before ckb falls
+XN43 q3 ckb z3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ falling q
+XN53 z3 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ falling q
 Cwa3 a3 vss 1f $ wire
 Cwb3 b3 vss 1f $ wire
 Cwq3 q3 vss 1f $ wire
@@ -57,20 +56,20 @@ Cwq3 q3 vss 1f $ wire
 * windowb is low for the one period in which s2 is high and q3 is still high
 XPW1 windowb s2 vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ window gate
 XPW2 windowb q3 vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ window gate
-XNW1 windowb s2 w1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)} $ window gate, falls early in the period
-XNW2 w1 q3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)} $ window gate, falls early in the period
+XNW1 windowb s2 w1 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ window gate, falls early in the period
+XNW2 w1 q3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ window gate, falls early in the period
 Cww1 w1 vss 0.5f $ wire
 Cwwindowb windowb vss 1f $ wire
 
 * enable register
 * en falls through the short path (one nfet stack), so the next ck pulse is never passed. Its
 * slower rise only has to come early enough for a full pulse before ck falls.
-XP14 x4 windowb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ low threshold, a stack of regular pfets barely charges a4 at ss -40 C
-XP24 a4 ckb x4 vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ low threshold, a stack of regular pfets barely charges a4 at ss -40 C
+XP14 x4 windowb vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ a4 must rise in the short time left after windowb falls
+XP24 a4 ckb x4 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ a4 must rise in the short time left after windowb falls
 XN14 a4 windowb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)} $ fast fall of a at the end of the window
 XP34 b4 ckb vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ precharges b within half a period
-XN24 b4 a4 y4 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ discharges b early in the high half
-XN34 y4 ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ discharges b early in the high half
+XN24 b4 a4 y4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ light load on a4
+XN34 y4 ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ light load on a4
 XP44 en b4 vreg vreg sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad={2.5*0.29} as={2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)} $ en must rise well before ck falls
 XN44 en ckb z4 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ en falls quickly, before ck rises again
 XN54 z4 b4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ en falls quickly, before ck rises again

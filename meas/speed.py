@@ -8,11 +8,16 @@ import numpy as np
 
 from meas.edges import crossings, read_wrdata
 
-# placeholder until the bench simulates the oscillator at band 15, trim 31, vctrl = vcm + 0.32 V
-F_OSC_MAX_HZ = 3.50e9
+# short oscillator runs ahead of the sweep, as in benches/speed.sp
+OSC_SETTLE_S = 6.5e-9
+OSC_SWING_FROM_S = 7.5e-9
+OSC_MIN_CYCLES = 6
+
+# the stand-in must swing what the weakest band gives, to this share
+SWING_TOLERANCE = 0.02
 
 # tank stand-in timing, as in benches/speed.sp
-F_START_HZ = 2.8e9
+F_START_HZ = 3.0e9
 HOLD_END_S = 5e-9
 RATE_HZ_PER_S = 8e15
 DIVIDE_RATIO = 32
@@ -24,10 +29,30 @@ COUNT_FROM_S = 12e-9
 # delays, duty cycle and currents are read around 3.2 GHz
 F_READ_HZ = 3.2e9
 READ_HALF_WIDTH_S = 3e-9
-SELPULSE_HALF_WIDTH_S = 20e-9
+SELPULSE_HALF_WIDTH_S = 5e-9
 
 # a selpulse fall counts only if it crosses all three levels, as a share of vreg
 PULSE_LEVELS = (0.2, 0.5, 0.8)
+
+
+def oscillator_frequency(data, settle_s=OSC_SETTLE_S):
+    """Mean frequency of the tank (op - on) after settle_s."""
+    t = data["time"]
+    rises = crossings(t, data["v(op)"] - data["v(on)"], 0.0, "rise")
+    rises = rises[rises >= settle_s]
+    if len(rises) < OSC_MIN_CYCLES + 1:
+        raise ValueError(f"{max(len(rises) - 1, 0)} oscillator cycles after {settle_s} s, need {OSC_MIN_CYCLES}")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def oscillator_swing(data, start_s=OSC_SWING_FROM_S):
+    """Smaller of the two tank nodes' peak swings in V after start_s, one side each."""
+    t = data["time"]
+    inside = t >= start_s
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"the oscillator run ends before {start_s} s")
+    oscillator_frequency(data)
+    return min(0.5 * float(np.ptp(data[name][inside])) for name in ("v(op)", "v(on)"))
 
 
 def read_time(f_hz=F_READ_HZ):
@@ -53,8 +78,11 @@ def divider_periods(t, tank, div, selpulse, vreg, start_s):
     if len(div_edges) < 2:
         raise ValueError(f"only {len(div_edges)} divider edges after {start_s} s")
     tank_edges = crossings(t, tank, 0.0, "rise")
-    if len(tank_edges) < 2 or div_edges[0] < tank_edges[0] or div_edges[-1] > tank_edges[-1]:
-        raise ValueError("the tank crossings do not span the divider edges")
+    if len(tank_edges) < 2:
+        raise ValueError("fewer than two tank crossings")
+    div_edges = div_edges[(div_edges >= tank_edges[0]) & (div_edges <= tank_edges[-1])]
+    if len(div_edges) < 2:
+        raise ValueError("the tank crossings do not span two divider edges")
     phase = np.interp(div_edges, tank_edges, np.arange(len(tank_edges), dtype=float))
     falls = selpulse_falls(t, selpulse, vreg)
 
@@ -152,13 +180,14 @@ def mean_current(t, current, start_s, stop_s):
     return float(-np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
 
 
-def margin_pct(f_max_hz, f_osc_max_hz=F_OSC_MAX_HZ):
+def margin_pct(f_max_hz, f_osc_max_hz):
     if f_max_hz <= 0 or f_osc_max_hz <= 0:
         raise ValueError("frequencies must be positive")
     return 100.0 * (f_max_hz / f_osc_max_hz - 1.0)
 
 
-def figures(data):
+def figures(data, f_osc_max_hz, osc_swing_v):
+    """Figures of the sweep, judged against the oscillator's own top frequency and smallest swing."""
     t = data["time"]
     tank = data["v(p)"] - data["v(n)"]
     ck = data["v(ck)"]
@@ -166,6 +195,10 @@ def figures(data):
     if vreg <= 0:
         raise ValueError("no supply voltage")
     level = 0.5 * vreg
+
+    stand_in = float(np.median(data["v(vamp)"]))
+    if abs(stand_in - osc_swing_v) > SWING_TOLERANCE * osc_swing_v:
+        raise ValueError(f"the tank stand-in swings {stand_in:.4f} V a side, the oscillator {osc_swing_v:.4f} V")
 
     path = divider_periods(t, tank, data["v(div)"], data["v(selpulse)"], vreg, COUNT_FROM_S)
     f_path = max_working_frequency(path)
@@ -196,11 +229,12 @@ def figures(data):
             pass
 
     results = {
-        "f_osc_max_ghz": F_OSC_MAX_HZ / 1e9,
+        "f_osc_max_ghz": f_osc_max_hz / 1e9,
+        "osc_swing_v": osc_swing_v,
         "f_max_ghz": f_max / 1e9,
         "f_max_path_ghz": f_path / 1e9,
         "f_max_phase_ghz": f_phase / 1e9,
-        "margin_pct": margin_pct(f_max),
+        "margin_pct": margin_pct(f_max, f_osc_max_hz),
         "ck_delay_ps": ck_delay * 1e12,
         "selpulse_delay_ps": (ck_fall_delay + follows[0]) * 1e12 if follows else None,
         "selpulse_spread_ps": spread * 1e12,
@@ -216,7 +250,9 @@ def figures(data):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        results = figures(read_wrdata(folder / "speed.txt"))
+        f_osc_max = oscillator_frequency(read_wrdata(folder / "osc_top.txt"))
+        swing = oscillator_swing(read_wrdata(folder / "osc_low.txt"))
+        results = figures(read_wrdata(folder / "speed.txt"), f_osc_max, swing)
     except (ValueError, KeyError) as error:
         print(f"speed: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,8 @@ from meas.edges import crossings, read_wrdata
 
 STEP = 2e-12
 VREG = 1.5
+F_OSC = 3.5e9
+SWING = 0.26
 
 
 def tank_phase(t):
@@ -88,21 +90,39 @@ def sweep(stop_s=90e-9, ck_delay_s=100e-12, ck_duty=0.5, ck_low=0.0, ck_high=VRE
         "v(divp)": divp,
         "v(selp)": selp,
         "v(vtb)": np.full_like(t, VREG),
+        "v(vamp)": np.full_like(t, SWING),
         "i(vtb)": np.full_like(t, -0.8e-3),
         "i(vdiv)": np.full_like(t, -0.1e-3),
         "i(vcsl)": np.full_like(t, -0.05e-3),
     }
 
 
+def figures(data, f_osc_max_hz=F_OSC, osc_swing_v=SWING):
+    return speed.figures(data, f_osc_max_hz, osc_swing_v)
+
+
+def oscillator(frequency_hz=3.3e9, swing_p=0.3, swing_n=0.3, stop_s=10e-9, step_s=5e-12):
+    """Tank nodes of a short oscillator run whose swing grows to its final value by 3 ns."""
+    t = np.arange(0, stop_s, step_s)
+    grow = np.clip(t / 3e-9, 0, 1)
+    wave = np.sin(2 * np.pi * frequency_hz * t)
+    return {
+        "time": t,
+        "v(op)": VREG + swing_p * grow * wave,
+        "v(on)": VREG - swing_n * grow * wave,
+        "v(vosc)": np.full_like(t, VREG),
+    }
+
+
 def test_clean_sweep_works_to_the_end():
-    result = speed.figures(sweep())
-    # the last whole divider period ends below 3.5 GHz at 90 ns
-    assert 3.35 < result["f_max_ghz"] < 3.5
+    result = figures(sweep())
+    # the last whole divider period ends below 3.68 GHz at 90 ns
+    assert 3.55 < result["f_max_ghz"] < 3.68
     assert result["f_max_ghz"] == min(result["f_max_path_ghz"], result["f_max_phase_ghz"])
 
 
 def test_max_frequency_stops_at_missing_pulse():
-    result = speed.figures(sweep(fail_above_hz=3.3e9))
+    result = figures(sweep(fail_above_hz=3.3e9))
     # periods climb about 85 MHz each near 3.3 GHz
     assert 3.2 < result["f_max_path_ghz"] < 3.3
     assert result["f_max_ghz"] == result["f_max_path_ghz"]
@@ -110,24 +130,24 @@ def test_max_frequency_stops_at_missing_pulse():
 
 
 def test_max_frequency_stops_at_miscount():
-    result = speed.figures(sweep(miscount_above_hz=3.3e9))
+    result = figures(sweep(miscount_above_hz=3.3e9))
     assert 3.15 < result["f_max_path_ghz"] < 3.31
 
 
 def test_divider_delay_over_many_cycles_is_not_a_miscount():
     # 1.5 ns of ripple delay grows from 4.2 to 5.2 tank cycles across the sweep
-    clean = speed.figures(sweep())["f_max_path_ghz"]
-    rippled = speed.figures(sweep(div_delay_s=1.5e-9))["f_max_path_ghz"]
+    clean = figures(sweep())["f_max_path_ghz"]
+    rippled = figures(sweep(div_delay_s=1.5e-9))["f_max_path_ghz"]
     assert rippled > clean - 0.1
 
 
 def test_runt_counts_as_missing():
-    result = speed.figures(sweep(runt_near_hz=3.25e9))
+    result = figures(sweep(runt_near_hz=3.25e9))
     assert 3.1 < result["f_max_path_ghz"] < 3.25
 
 
 def test_phase_copy_failure_sets_f_max():
-    result = speed.figures(sweep(phase_fail_above_hz=3.3e9))
+    result = figures(sweep(phase_fail_above_hz=3.3e9))
     assert 3.25 < result["f_max_phase_ghz"] < 3.3
     assert result["f_max_path_ghz"] > 3.35
     assert result["f_max_ghz"] == result["f_max_phase_ghz"]
@@ -135,21 +155,21 @@ def test_phase_copy_failure_sets_f_max():
 
 @pytest.mark.parametrize("path_hz, phase_hz", [(3.2e9, 3.35e9), (3.35e9, 3.2e9)])
 def test_f_max_is_the_lower_of_path_and_phase(path_hz, phase_hz):
-    result = speed.figures(sweep(fail_above_hz=path_hz, phase_fail_above_hz=phase_hz))
+    result = figures(sweep(fail_above_hz=path_hz, phase_fail_above_hz=phase_hz))
     assert result["f_max_ghz"] < 3.21
     assert result["f_max_ghz"] == min(result["f_max_path_ghz"], result["f_max_phase_ghz"])
     assert max(result["f_max_path_ghz"], result["f_max_phase_ghz"]) > 3.25
 
 
 def test_later_failure_gives_higher_frequency():
-    low = speed.figures(sweep(fail_above_hz=3.2e9))["f_max_ghz"]
-    high = speed.figures(sweep(fail_above_hz=3.4e9))["f_max_ghz"]
+    low = figures(sweep(fail_above_hz=3.2e9))["f_max_ghz"]
+    high = figures(sweep(fail_above_hz=3.4e9))["f_max_ghz"]
     assert high > low + 0.15
 
 
 def test_delays_duty_and_currents():
     # with a 40% duty cycle ck falls 0.1 period (31 ps at 3.2 GHz) ahead of a half-period
-    result = speed.figures(sweep(ck_delay_s=100e-12, ck_duty=0.4, sel_delay_s=30e-12))
+    result = figures(sweep(ck_delay_s=100e-12, ck_duty=0.4, sel_delay_s=30e-12))
     assert result["ck_delay_ps"] == pytest.approx(100, abs=3)
     assert result["selpulse_delay_ps"] == pytest.approx(100 - 31 + 30, abs=4)
     assert result["ck_duty_pct"] == pytest.approx(40, abs=1)
@@ -160,40 +180,92 @@ def test_delays_duty_and_currents():
 
 
 def test_longer_delay_reads_longer():
-    short = speed.figures(sweep(ck_delay_s=60e-12))["ck_delay_ps"]
-    long = speed.figures(sweep(ck_delay_s=140e-12))["ck_delay_ps"]
+    short = figures(sweep(ck_delay_s=60e-12))["ck_delay_ps"]
+    long = figures(sweep(ck_delay_s=140e-12))["ck_delay_ps"]
     assert long - short == pytest.approx(80, abs=4)
 
 
 def test_short_swing_reads_short():
-    result = speed.figures(sweep(ck_low=0.2, ck_high=1.3))
+    result = figures(sweep(ck_low=0.2, ck_high=1.3))
     assert result["ck_swing_pct"] == pytest.approx(100 * 1.1 / VREG)
 
 
 def test_fixed_selpulse_delay_has_no_spread():
-    assert speed.figures(sweep())["selpulse_spread_ps"] == pytest.approx(0, abs=2)
+    assert figures(sweep())["selpulse_spread_ps"] == pytest.approx(0, abs=2)
 
 
 def test_one_late_fall_sets_the_spread():
-    result = speed.figures(sweep(late_fall_near_hz=3.1e9, late_fall_s=30e-12))
+    result = figures(sweep(late_fall_near_hz=3.1e9, late_fall_s=30e-12))
     assert result["selpulse_spread_ps"] == pytest.approx(30, abs=3)
 
 
 def test_margin_sign():
-    assert speed.margin_pct(3.675e9) == pytest.approx(5.0)
-    assert speed.margin_pct(3.325e9) == pytest.approx(-5.0)
+    assert speed.margin_pct(3.675e9, 3.5e9) == pytest.approx(5.0)
+    assert speed.margin_pct(3.325e9, 3.5e9) == pytest.approx(-5.0)
     with pytest.raises(ValueError):
-        speed.margin_pct(0.0)
+        speed.margin_pct(0.0, 3.5e9)
+    with pytest.raises(ValueError):
+        speed.margin_pct(3.5e9, 0.0)
+
+
+def test_margin_follows_the_oscillator():
+    data = sweep(fail_above_hz=3.3e9)
+    slow = figures(data, f_osc_max_hz=3.1e9)
+    fast = figures(data, f_osc_max_hz=3.6e9)
+    assert slow["f_osc_max_ghz"] == pytest.approx(3.1)
+    assert slow["margin_pct"] == pytest.approx(100 * (slow["f_max_ghz"] / 3.1 - 1))
+    assert fast["margin_pct"] < 0 < slow["margin_pct"]
+
+
+@pytest.mark.parametrize("frequency_hz", [2.4e9, 3.318e9, 3.662e9])
+def test_oscillator_frequency(frequency_hz):
+    assert speed.oscillator_frequency(oscillator(frequency_hz)) == pytest.approx(frequency_hz, rel=1e-3)
+
+
+def test_oscillator_swing_is_the_smaller_side():
+    assert speed.oscillator_swing(oscillator(swing_p=0.26, swing_n=0.3)) == pytest.approx(0.26, rel=0.01)
+    assert speed.oscillator_swing(oscillator(swing_p=0.3, swing_n=0.26)) == pytest.approx(0.26, rel=0.01)
+
+
+def test_oscillator_swing_ignores_start_up():
+    # a kick of twice the final swing in the first nanosecond must not count
+    data = oscillator(swing_p=0.26, swing_n=0.26)
+    early = data["time"] < 1e-9
+    data["v(op)"][early] = VREG + 0.52
+    assert speed.oscillator_swing(data) == pytest.approx(0.26, rel=0.01)
+
+
+def test_dead_oscillator_raises():
+    data = oscillator()
+    data["v(op)"] = np.full_like(data["time"], VREG)
+    data["v(on)"] = np.full_like(data["time"], VREG)
+    with pytest.raises(ValueError):
+        speed.oscillator_frequency(data)
+    with pytest.raises(ValueError):
+        speed.oscillator_swing(data)
+
+
+def test_short_oscillator_run_raises():
+    with pytest.raises(ValueError):
+        speed.oscillator_frequency(oscillator(stop_s=8e-9))
+
+
+def test_stand_in_swing_must_match_the_oscillator():
+    assert figures(sweep(), osc_swing_v=SWING)["osc_swing_v"] == SWING
+    with pytest.raises(ValueError):
+        figures(sweep(), osc_swing_v=0.4)
+    with pytest.raises(ValueError):
+        figures(sweep(), osc_swing_v=0.2)
 
 
 def test_first_period_failing_raises():
     with pytest.raises(ValueError):
-        speed.figures(sweep(fail_above_hz=2.7e9))
+        figures(sweep(fail_above_hz=2.7e9))
 
 
 def test_first_phase_period_failing_raises():
     with pytest.raises(ValueError):
-        speed.figures(sweep(phase_fail_above_hz=2.7e9))
+        figures(sweep(phase_fail_above_hz=2.7e9))
 
 
 def test_max_working_frequency_order():
@@ -211,7 +283,7 @@ def test_missing_vector_raises(name):
     data = sweep()
     del data[name]
     with pytest.raises(KeyError):
-        speed.figures(data)
+        figures(data)
 
 
 @pytest.mark.parametrize("name", ["v(div)", "v(divp)"])
@@ -219,12 +291,12 @@ def test_flat_divider_raises(name):
     data = sweep()
     data[name] = np.zeros_like(data["time"])
     with pytest.raises(ValueError):
-        speed.figures(data)
+        figures(data)
 
 
 def test_run_ending_before_the_read_point_raises():
     with pytest.raises(ValueError):
-        speed.figures(sweep(stop_s=50e-9))
+        figures(sweep(stop_s=26e-9))
 
 
 def test_garbled_file_raises():
@@ -232,13 +304,41 @@ def test_garbled_file_raises():
         read_wrdata("tests/cases/speed_garbled.txt")
 
 
+def write_wrdata(path, data):
+    names = list(data)
+    rows = np.column_stack([data[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
 def test_main_fails_without_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert speed.main() == 1
 
 
+@pytest.mark.parametrize("missing", ["osc_top.txt", "osc_low.txt", "speed.txt"])
+def test_main_needs_every_run(tmp_path, monkeypatch, capsys, missing):
+    files = {"osc_top.txt": oscillator(3.5e9), "osc_low.txt": oscillator(2.5e9, 0.26, 0.26), "speed.txt": sweep()}
+    for name, data in files.items():
+        if name != missing:
+            write_wrdata(tmp_path / name, data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert speed.main() == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_main_prints_the_oscillator_figures(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "osc_top.txt", oscillator(3.5e9))
+    write_wrdata(tmp_path / "osc_low.txt", oscillator(2.5e9, 0.26, 0.27))
+    write_wrdata(tmp_path / "speed.txt", sweep())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert speed.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f_osc_max_ghz"]) == pytest.approx(3.5, rel=1e-3)
+    assert float(printed["osc_swing_v"]) == pytest.approx(0.26, rel=0.01)
+
+
 def test_no_pulse_near_the_read_point_leaves_out_only_the_selpulse_delay():
-    result = speed.figures(sweep(fail_above_hz=3.0e9, phase_fail_above_hz=3.0e9))
+    result = figures(sweep(fail_above_hz=3.15e9, phase_fail_above_hz=3.15e9))
     assert "selpulse_delay_ps" not in result
-    assert 2.9 < result["f_max_ghz"] < 3.01
+    assert 3.0 < result["f_max_ghz"] < 3.16
     assert result["ck_delay_ps"] == pytest.approx(100, abs=3)

@@ -1,7 +1,20 @@
 # Clock selection: window timing
 
-The first selection gate retimed div in two TSPC flip-flops on the falling edge of ck and formed selpulse in one three-input NOR of n1, n2 and ckb. At typical, -40 C, 1.45 V and 3.45 GHz the window (flip-flop clock-to-output plus a NOR with a two-high PMOS stack) took about 250 ps against a 145 ps half period, and selpulse peaked at 0.3 V to 0.9 V. A NAND and inverter in place of the three-input NOR gave full pulses, but one stage late and sometimes two per divider period, for the same reason.
+The clock selection passes one ck high phase per divider period as selpulse, and the sampler uses only its falling edge. Every flip-flop in the gate is a TSPC stage on the rising edge of ckb, which is the falling edge of ck. div is retimed three times (q1, q2, q3, with static copies s1 and s2), windowb is the NAND of s2 and q3, and the enable register turns windowb into en, which is high for exactly one period and changes only while ck is low. selpulse is the NAND of ck and en followed by an inverter, so its fall is always the fall of ck through two stages.
 
-A latch-based clock gate (flip-flops on the rising edge, a window register, and a latch open while ck is low) gave two pulses per period: the window register missed its setup because the window gate settled in the middle of the low phase, so the enable stayed high for two periods. Clocking the latch from ck delayed by two inverters removed a runt from a race between the latch opening and the NAND closing, but not the doubled pulse.
+| Path | Budget | What limits it |
+|---|---|---|
+| ckb rise to en fall | half a period | one nfet stack, about 40 ps at typical |
+| ckb rise to en rise | a period, less a full-height pulse | b discharge and the output pfet |
+| ckb rise to windowb fall to a4 rise | one period, and a4 can only rise while ckb is low | the stacked pfets of the enable register's first stage |
+| ck fall to selpulse fall | fixed | NAND pull-up and output nfet, 100 to 107 ps at typical |
 
-The gate now keeps every flip-flop on the falling edge of ck, registers the window once more (en), and forms selpulse as a NAND of ck and en followed by an inverter. The window logic has a whole period, and only the register's clock-to-output delay has to fit in half a period. In the speed bench (schematic) at typical this works to 3.80 GHz at -40 C, 1.55 V and 3.68 GHz at 125 C, 1.55 V. At 27 C and 1.5 V the divider counts correctly to the end of the sweep (4.17 GHz), but the gate drops one pulse at 3.38 GHz, works again from 3.44 to 3.68 GHz and fails above. The isolated miss depends on where the rippled div edge lands against the sampling edge, so it will move with the divider's delay. At 1.45 V the gate drops pulses near 3.3 GHz at 125 C and never pulses at -40 C. This is still open.
+## Earlier versions
+
+The first gate retimed div in two TSPC flip-flops and formed selpulse in one three-input NOR of n1, n2 and ckb. At typical, -40 C, 1.45 V and 3.45 GHz the window (flip-flop clock-to-output plus a NOR with a two-high pfet stack) took about 250 ps against a 145 ps half period, and selpulse peaked at 0.3 V to 0.9 V. A NAND and inverter in place of the three-input NOR gave full pulses, but one stage late and sometimes two per divider period, for the same reason.
+
+A latch-based clock gate (flip-flops on the rising edge, a window register, and a latch open while ck is low) gave two pulses per period, because the window register missed its setup when the window gate settled in the middle of the low phase. The next version kept every flip-flop on the falling edge of ck and registered the window once more, which fixed the doubled pulses but left an isolated drop near 3.38 GHz at typical. The note on the floating first sample describes that failure and the present retiming.
+
+## Cold window start
+
+With two inverting stages between q2 and a4 (the s2 inverter's pull-up and the window NAND), windowb falls about 200 ps after ckb rises at slow, -40 C, 1.45 V, and a4 then has only the rest of the low half of ckb to rise through two stacked pfets. At 3.15 GHz it reached 0.7 V, and en never rose. A wider s2 pull-up (3 um), a lighter third flip-flop input (1.5 um), 1.2 um window nfets and a 4 um stack in the enable register moved the first failure of the phase copy from 3.00 to 3.24 GHz there, and from 3.71 to 3.83 GHz at typical, -40 C, 1.45 V (clock selection development runs with the real tank buffer and the divide-by-8 stand-in). A low-threshold stack (pfet_01v8_lvt, 2 um at 0.35 um) helped when cold but not when hot, where typical, 125 C, 1.45 V fell from 4.01 to 3.77 GHz, so it was taken out again.
