@@ -8,12 +8,14 @@ PYTHON ?= python3
 
 export TMPDIR ?= /tmp
 
-.PHONY: loop sim test test-python test-rtl check signoff pending plots cosim clean
+.PHONY: loop smoke sim test test-python test-rtl check signoff pending plots cosim clean
 
-# closed loop on transistors at one corner
-loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/mimvane.sim.loop/spec/loop/$(CORNER)/phase_error.csv doc/plots/lock_transient.png
+# closed loop on transistors at one corner, with the tracker's d_cosim image built first
+LOOP_OUT ?= build/loop/$(CORNER)
+loop: cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT)
+	$(PYTHON) doc/plots/lock_transient.py $(LOOP_OUT)/spec/loop/$(CORNER)/phase_error.csv doc/plots/lock_transient.png \
+		"loop bench, $(CORNER) corner, schematic"
 
 # one bench at one corner, for example make sim BENCH=dtc CORNER=slow
 sim:
@@ -21,6 +23,11 @@ sim:
 
 cosim:
 	bash scripts/cosim.sh
+
+# d_cosim smoke run of the tracker on analog sources
+smoke: cosim
+	mkdir -p build/work/rtl
+	cd build/work/rtl && ngspice -b ../../../benches/cosim_smoke.sp
 
 test: test-python test-rtl
 

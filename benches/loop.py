@@ -1,9 +1,9 @@
-"""Closed loop at one corner: presets from short runs of the same blocks, then a phase step settled by the loop."""
+"""Closed loop at one corner: presets from short block runs, then a phase step on the whole transistor loop."""
 
 import argparse
 import csv
 import os
-import resource
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,8 +14,23 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.edges import crossings, read_wrdata  # noqa: E402
-from meas.loop import inside_span, lock_error, one_edge_per_cycle, read_code, sampling_errors, toggles  # noqa: E402
-from meas.presets import fit_sampler, lock_voltage, pick_band, sampling_time  # noqa: E402
+from meas.loop import (  # noqa: E402
+    clock_ratio,
+    cycle_mean,
+    inside_span,
+    lock_error,
+    one_edge_per_cycle,
+    read_code,
+    sampling_errors,
+    toggles,
+    tone_amplitude,
+)
+from meas.presets import check_control, fit_sampler, lock_voltage, pick_band, sampling_time  # noqa: E402
+
+DECK = ROOT / "benches" / "loop.sp"
+TOP = ROOT / "circuits" / "mimvane.spice"
+CARD = ROOT / "build" / "cosim" / "dtc_tracker_cosim.spice"
+PRESET_FILE = "loop_presets.spice"
 
 REFERENCE_HZ = 100e6
 DIVIDE = 32
@@ -24,52 +39,72 @@ SOURCE_OHMS = 50
 STEP_S = 50e-12
 HOLD_V = 0.32
 PRERUN_CYCLES = 6
-LOCK_CYCLES = 25
-MAX_STEP_S = 5e-12
+# The step settles more slowly away from typical (about 15 % per cycle at slow against 30 % at typical near lock).
+LOCK_CYCLES = {"typical": 40, "slow": 32, "fast": 32}
+OPEN_CYCLES = 10
+MAX_STEP_S = 6e-12
 OSCILLATOR_NS = 9
-BANDS = (7, 8, 9)
-PRESET_ATTEMPTS = 3
+BANDS = range(16)
+MID_TRIM = 16
+PRESET_ATTEMPTS = 4
 FREQUENCY_TOLERANCE_HZ = 0.3e6
 SAMPLER_OFFSETS = (-300e-12, 0.0, 300e-12)
 SAMPLER_FIRST_CYCLE = 1
 SAMPLER_CYCLES = 14
+CALIBRATION_CODES = (0, 48)
+DTC_MARGIN = 8
+RATIO_TOLERANCE = 0.01
+RIPPLE_WINDOW_S = 6e-9
 
-# Inter-block nets and their estimated wire loads (fF), doubled until the blocks are drawn
-WIRES = {
-    "ref_s": 20, "refclk": 10, "refd": 10, "ck": 15, "ckb": 10, "div": 5, "selpulse": 10, "calpulse": 10,
-    "ph": 10, "clkh": 10, "share_pll": 5, "share_cal": 5, "vctrl": 10, "vct_cal": 5, "nbias": 10, "vcm": 10,
-    "swap_p": 5, "swap_n": 5, "ota_p": 5, "ota_n": 5, "cmp": 5,
-}
-CALIBRATION_NETS = ("swap_p", "swap_n", "ota_p", "ota_n", "cmp")
+# Wire loads of the top level's own nets, as in circuits/mimvane.spice, for the preset decks that build part of it
+TOP_WIRES_FF = {"refclk": 20, "refd": 20, "selpulse": 20, "calpulse": 20, "ph": 20, "clkh": 20, "nbias": 20, "vcm": 20}
+CK_WIRE_FF = 30
 
 
 class Corner:
     def __init__(self):
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop"))
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop")).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ.get("SIGNOFF_NETLIST", "")
-        self.vreg = float(os.environ.get("SIGNOFF_VREG", "1.5"))
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREG", "SIGNOFF_VDD") if name not in os.environ]
+        if missing:
+            sys.exit(f"loop: {', '.join(missing)} not set; run the bench through signoff")
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.vreg = float(os.environ["SIGNOFF_VREG"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
 
 
-def cell(name, standins):
-    return f"{name}_standin" if name in standins else name
+def check_inputs(corner):
+    """Stop before the first simulation if anything a deck includes is missing."""
+    needed = [
+        (corner.header, "the corner's header"),
+        (corner.netlist, "the cells' netlist"),
+        (TOP, "the top level"),
+        (DECK, "the loop deck"),
+        (CARD, "the d_cosim model card (run scripts/cosim.sh)"),
+    ]
+    for path, what in needed:
+        if not path.is_file():
+            sys.exit(f"loop: {what} {path} is missing")
+
+    # ngspice hangs without a time limit when the card names a missing image
+    text = CARD.read_text()
+    image = re.search(r'sim_args=\["([^"]+)"\]', text) or re.search(r'simulation="(/[^"]+)"', text)
+    if not image:
+        sys.exit(f"loop: {CARD} names no image; run scripts/cosim.sh")
+    if not Path(image.group(1)).is_file():
+        sys.exit(f"loop: the d_cosim image {image.group(1)} is missing; run scripts/cosim.sh")
 
 
-def includes(corner, standins, title):
-    lines = [title, f".include {corner.header}"]
-    if corner.netlist:
-        lines.append(f".include {corner.netlist}")
-    if standins:
-        lines.append(f".include {ROOT / 'benches' / 'loop_standins.spice'}")
-    return lines
+def preamble(corner, title):
+    return [title, f".include {corner.header}", f".include {corner.netlist}", f".include {TOP}"]
 
 
 def code_sources(name, width, code, suffix=""):
-    """Static code bits, each through 1 kohm from a rail as a register output would drive them."""
+    """Static code bits, each through 1 kohm from a register output."""
     lines = []
     for bit in range(width):
-        level = "{vreg}" if code >> bit & 1 else "0"
+        level = "{vdd}" if code >> bit & 1 else "0"
         lines.append(f"V{name}{bit}{suffix} {name}{bit}{suffix}_drv 0 {level}")
         lines.append(f"R{name}{bit}{suffix} {name}{bit}{suffix}_drv {name}{bit}{suffix} 1k")
     return lines
@@ -81,7 +116,7 @@ def code_steps(name, width, codes, hold_s):
     for bit in range(width):
         points = []
         for index, code in enumerate(codes):
-            level = "{vreg}" if code >> bit & 1 else "0"
+            level = "{vdd}" if code >> bit & 1 else "0"
             start = index * hold_s
             points.append(f"{start + (50e-12 if index else 0):.4e} {level}")
             points.append(f"{start + hold_s:.4e} {level}")
@@ -96,7 +131,7 @@ def control(saved, stop_s, data):
         "set num_threads=1",
         "option method=trap",
         f"save {' '.join(saved)}",
-        f"tran 1p {stop_s:.4e} 0 {MAX_STEP_S:.1e}",
+        f"tran 1p {stop_s:.9e} 0 {MAX_STEP_S:.1e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {' '.join(saved)}",
@@ -105,33 +140,57 @@ def control(saved, stop_s, data):
     ]
 
 
+class Simulation:
+    """One ngspice process, started at once and waited for later, so that two can run side by side."""
+
+    def __init__(self, deck, folder):
+        self.deck = Path(deck)
+        self.folder = Path(folder)
+        self.log = self.folder / f"{self.deck.stem}.log"
+        self.handle = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", str(self.deck)], cwd=self.folder, stdout=self.handle,
+                                        stderr=subprocess.STDOUT, text=True)
+
+    def wait(self):
+        """CPU seconds of this process alone; exits on any simulation failure."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.handle.close()
+        text = self.log.read_text()
+        failed = self.process.returncode != 0 or any(
+            word in text for word in ("Error", "error:", "aborted", "Timestep too small", "Unable to open"))
+        if failed:
+            sys.exit(f"loop: ngspice failed on {self.deck} (see {self.log})")
+        return usage.ru_utime + usage.ru_stime
+
+
 def run(deck):
-    log = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    failed = result.returncode != 0 or any(word in result.stdout for word in ("Error", "error:", "aborted", "Timestep too small"))
-    if failed:
-        sys.exit(f"ngspice failed on {deck} (see {log})")
-    return cpu
+    return Simulation(deck, deck.parent).wait()
 
 
-def oscillator_points(corner, standins, points):
-    """Frequency of each (band, trim, vctrl offset from vcm) point, every point an oscillator of its own."""
-    lines = includes(corner, standins, "mimvane loop oscillator points")
-    lines += ["Vreg vreg 0 {vreg}", f"xbias vcm nbias pbias vreg 0 {cell('bias', standins)}"]
+def report_cpu(name, seconds):
+    print(f"cpu_{name}_s = {seconds:.1f}")
+    return seconds
+
+
+def oscillator_points(corner, points, name):
+    """Frequency of each (band, trim, vctrl offset from vcm) point, every point an oscillator of its own.
+
+    Each copy carries the tank buffer, the injector (held off) and the ck wire, the loads the tank sees in the IP.
+    """
+    lines = preamble(corner, f"mimvane loop {name}")
+    lines += ["Vreg vreg 0 {vreg}", "xbias vcm nbias pbias vreg 0 bias"]
     saved = []
     for index, (band, trim, offset) in enumerate(points):
         suffix = f"_{index}"
         p, n = f"tp{suffix}", f"tn{suffix}"
         bits = " ".join([f"band{bit}{suffix}" for bit in range(4)] + [f"trim{bit}{suffix}" for bit in range(5)])
         lines += [
-            f"xcoil{suffix} {p} {n} vreg 0 {cell('coil', standins)}",
-            f"xvco{suffix} {p} {n} vctrl{suffix} {bits} vcm nbias vreg 0 {cell('vco', standins)}",
-            f"xtank{suffix} {p} {n} ck{suffix} ckb{suffix} vreg 0 {cell('tank_buffer', standins)}",
-            f"Cck{suffix} ck{suffix} 0 {2 * WIRES['ck']}f",
-            f"xinj{suffix} 0 0 {p} {n} cal{suffix} vreg 0 {cell('injector', standins)}",
+            f"xcoil{suffix} {p} {n} vreg 0 coil",
+            f"xvco{suffix} {p} {n} vctrl{suffix} {bits} vcm nbias vreg 0 vco",
+            f"xtank{suffix} {p} {n} ck{suffix} ckb{suffix} vreg 0 tank_buffer",
+            f"Cck{suffix} ck{suffix} 0 {CK_WIRE_FF}f",
+            f"xinj{suffix} 0 0 {p} {n} cal{suffix} vreg 0 injector",
             f"Bvctrl{suffix} vctrl{suffix}_drv 0 V = v(vcm) + {offset:.4f}",
             f"Rvctrl{suffix} vctrl{suffix}_drv vctrl{suffix} 10k",
             f"Ikick{suffix} {p} {n} pulse(0 1m 0 10p 10p 50p 1)",
@@ -139,11 +198,11 @@ def oscillator_points(corner, standins, points):
             *code_sources("trim", 5, trim, suffix),
         ]
         saved += [f"v({p})", f"v({n})"]
-    deck = corner.folder / "oscillator.sp"
-    deck.write_text("\n".join(lines + control(saved, OSCILLATOR_NS * 1e-9, "oscillator.txt")) + "\n")
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines + control(saved, OSCILLATOR_NS * 1e-9, f"{name}.txt")) + "\n")
     cpu = run(deck)
 
-    wave = read_wrdata(corner.folder / "oscillator.txt")
+    wave = read_wrdata(corner.folder / f"{name}.txt")
     t = wave["time"]
     found = {}
     for index, point in enumerate(points):
@@ -151,137 +210,44 @@ def oscillator_points(corner, standins, points):
         edges = crossings(t, difference, 0.0, "rise", hysteresis=0.1)
         edges = edges[edges > OSCILLATOR_NS * 1e-9 / 2]
         if len(edges) < 10:
-            sys.exit(f"oscillator point {point} shows {len(edges)} cycles")
+            sys.exit(f"loop: oscillator point {point} shows {len(edges)} cycles")
         found[point] = 1 / float(np.median(np.diff(edges)))
     return found, cpu
 
 
-def tracker_lines(preset):
-    """The DTC tracker's RTL through d_cosim: bridges at the logic's edge, 1 kohm out to the analog blocks."""
-    card = ROOT / "build" / "cosim" / "dtc_tracker_cosim.spice"
-    if not card.is_file():
-        sys.exit(f"{card} is missing: run scripts/cosim.sh first")
-    bits = [f"preset{bit}" for bit in range(5, -1, -1)]
-    lines = [
-        f".include {card}",
-        ".model tracker_in adc_bridge in_low={vreg/2} in_high={vreg/2} rise_delay=1p fall_delay=1p",
-        ".model tracker_out dac_bridge out_low=0 out_high={vreg} out_undef={vreg/2} t_rise=50p t_fall=50p input_load=1f",
-        "Vrst rst_drv 0 pwl(0 0 1n 0 1.05n {vreg})",
-        "Ventrack entrack_drv 0 {vreg}",
-        *[f"V{name} {name}_drv 0 {{vreg}}" if preset >> int(name[-1]) & 1 else f"V{name} {name}_drv 0 0" for name in bits],
-        f"Atrackin [clkh rst_drv entrack_drv cmp {' '.join(name + '_drv' for name in bits)}]"
-        f" [d_clkh d_rst d_en d_cmp {' '.join('d_' + name for name in bits)}] tracker_in",
-        f"Atracker [d_clkh d_rst d_en d_cmp {' '.join('d_' + name for name in bits)}]"
-        " [d_sw d_dtc5 d_dtc4 d_dtc3 d_dtc2 d_dtc1 d_dtc0] dtc_tracker_cosim",
-        "Atrackout [d_sw d_dtc5 d_dtc4 d_dtc3 d_dtc2 d_dtc1 d_dtc0]"
-        " [sw_drv dtc5_drv dtc4_drv dtc3_drv dtc2_drv dtc1_drv dtc0_drv] tracker_out",
-        "Rsw sw_drv sw 1k",
-    ]
-    lines += [f"Rdtc{bit} dtc{bit}_drv dtc{bit} 1k" for bit in range(6)]
-    return lines
-
-
-def loop_deck(corner, presets, mode, standins, calibration, stop_s, delay_s, dtc_codes=None, injection=True):
-    lines = includes(corner, standins, f"mimvane loop {mode}")
-    lines += [
-        "Vreg vreg 0 {vreg}",
-        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {REFERENCE_HZ} {delay_s:.6e} 0 0)",
-        f"Rref ref_src ref_in {SOURCE_OHMS}",
-        f"xbias vcm nbias pbias vreg 0 {cell('bias', standins)}",
-        f"xrefbuf ref_in ref_s refclk vcm vreg 0 {cell('refbuf', standins)}",
-        f"xcoil tp tn vreg 0 {cell('coil', standins)}",
-        f"xvco tp tn vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vcm nbias vreg 0 {cell('vco', standins)}",
-        f"xtank tp tn ck ckb vreg 0 {cell('tank_buffer', standins)}",
-        f"xdiv ck div vreg 0 {cell('div32', standins)}",
-        f"xcsl ck ckb div refclk selpulse ph clkh vreg 0 {cell('csl', standins)}",
-        f"xrspd ref_s selpulse ph share_pll vreg 0 {cell('rspd', standins)}",
-        f"xfilter share_pll vctrl 0 {cell('loop_filter', standins)}",
-        f"xdtc refclk refd dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 nbias vreg 0 {cell('dtc', standins)}",
-        f"xinj refd inj_en tp tn calpulse vreg 0 {cell('injector', standins)}",
-        f"xrspdcal ref_s calpulse ph share_cal vreg 0 {cell('rspd', standins)}",
-        f"xfiltercal share_cal vct_cal 0 {cell('loop_filter', standins)}",
-        *code_sources("band", 4, presets["band"]),
-        *code_sources("trim", 5, presets["trim"]),
-        "Ven inj_en_drv 0 " + ("{vreg}" if mode == "main" and injection else "0"),
-        "Ren inj_en_drv inj_en 1k",
-    ]
-    tracker = calibration and mode == "main"
-    if dtc_codes:
-        lines += code_steps("dtc", 6, dtc_codes, stop_s / len(dtc_codes))
-    elif tracker:
-        lines += tracker_lines(presets["dtc"])
-    else:
-        lines += code_sources("dtc", 6, presets["dtc"])
-    if "outbuf" not in standins:
-        lines += ["xout ck clk_out vreg 0 outbuf", "Cload clk_out 0 200f"]
-    if calibration:
-        lines += [
-            "xswap vctrl vct_cal sw tie swap_p swap_n vreg 0 swap",
-            "xotap swap_p ota_p nbias vreg 0 ota",
-            "xotan swap_n ota_n nbias vreg 0 ota",
-            "xcmp ota_p ota_n clkh cmptrim0 cmptrim1 cmptrim2 cmptrim3 cmp vreg 0 comparator",
-            *code_sources("cmptrim", 4, presets["cmptrim"]),
-            "Vtie tie_drv 0 0", "Rtie tie_drv tie 1k",
-        ]
-        if not tracker:
-            lines += ["Vsw sw_drv 0 0", "Rsw sw_drv sw 1k"]
-    for net, femto in WIRES.items():
-        if calibration or net not in CALIBRATION_NETS:
-            lines.append(f"Cwire_{net} {net} 0 {2 * femto}f")
-
-    if mode == "prerun":
-        lines += [f"Vclamp vclamp 0 {presets['vctrl']:.6f}", "Rclamp vclamp vctrl 10"]
-    # The tank gets one short kick at the start, since a simulation has no noise to start it.
-    lines.append("Ikick tp tn pulse(0 1m 0 10p 10p 50p 1)")
-    lines.append(f".ic v(vctrl)={presets['vctrl']:.6f} v(share_pll)={presets['vctrl']:.6f}")
-    lines.append(f"+ v(vct_cal)={presets['vctrl']:.6f} v(share_cal)={presets['vctrl']:.6f}")
-
-    saved = [f"v({net})" for net in ("selpulse", "calpulse", "ref_src", "ref_s", "vctrl", "vct_cal", "vcm", "tp", "tn")]
-    if tracker:
-        saved += [f"v({net})" for net in ("sw", "cmp", *(f"dtc{bit}" for bit in range(6)))]
-    deck = corner.folder / f"{mode}.sp"
-    deck.write_text("\n".join(lines + control(saved, stop_s, f"{mode}.txt")) + "\n")
-    return deck
-
-
-def sampler_points(corner, standins, offsets):
+def sampler_points(corner, offsets, reference_hz):
     """Value a sampler holds when selpulse falls at a known time after the sampled sine's rising crossing.
 
     Each point has its own reference buffer loaded by two samplers, as in the loop, because the samplers' mean current
     sets ref_s's mean.
     """
-    lines = includes(corner, standins, "mimvane loop sampler points")
+    lines = preamble(corner, "mimvane loop sampler points")
     lines += [
         "Vreg vreg 0 {vreg}",
-        f"xbias vcm nbias pbias vreg 0 {cell('bias', standins)}",
-        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {REFERENCE_HZ} 0 0 0)",
-        "Vph ph_drv 0 pulse(0 {vreg} 5n 40p 40p 9.96n 20n)",
+        "xbias vcm nbias pbias vreg 0 bias",
+        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} 0 0 0)",
+        f"Vph ph_drv 0 pulse(0 {{vreg}} {0.5 / reference_hz:.9e} 40p 40p {1 / reference_hz - 40e-12:.9e} {2 / reference_hz:.9e})",
         "Rph ph_drv ph 1k",
     ]
     saved = ["v(ref_src)"]
     for index, offset in enumerate(offsets):
-        start = offset + SAMPLER_FIRST_CYCLE / REFERENCE_HZ - 160e-12
+        start = offset + SAMPLER_FIRST_CYCLE / reference_hz - 160e-12
         lines += [
             f"Rref{index} ref_src ref_in{index} {SOURCE_OHMS}",
-            f"xrefbuf{index} ref_in{index} ref_s{index} refclk{index} vcm vreg 0 {cell('refbuf', standins)}",
-            f"Cwire_refclk{index} refclk{index} 0 {2 * WIRES['refclk'] + 15}f",
-            f"Cwire_ref_s{index} ref_s{index} 0 {2 * WIRES['ref_s']}f",
-            f"Vsel{index} sel{index}_drv 0 pulse(0 {{vreg}} {start:.4e} 40p 40p 100p {1 / REFERENCE_HZ:.4e})",
+            f"xsampling{index} ref_in{index} ref_s{index} refclk{index} sel{index} sel{index} ph share{index} held{index}"
+            f" sharepair{index} heldpair{index} vcm vreg 0 mimvane_sampling",
+            f"Cwire_refclk{index} refclk{index} 0 {TOP_WIRES_FF['refclk'] + 15}f",
+            f"Vsel{index} sel{index}_drv 0 pulse(0 {{vreg}} {start:.9e} 40p 40p 100p {1 / reference_hz:.9e})",
             f"Rsel{index} sel{index}_drv sel{index} 200",
-            f"xrspd{index} ref_s{index} sel{index} ph share{index} vreg 0 {cell('rspd', standins)}",
-            f"xfilter{index} share{index} held{index} 0 {cell('loop_filter', standins)}",
-            f"xrspdpair{index} ref_s{index} sel{index} ph sharepair{index} vreg 0 {cell('rspd', standins)}",
-            f"xfilterpair{index} sharepair{index} heldpair{index} 0 {cell('loop_filter', standins)}",
         ]
-        saved += [f"v(ref_s{index})", f"v(sel{index})", f"v(held{index})"]
+        saved += [f"v(sel{index})", f"v(held{index})"]
     deck = corner.folder / "sampler.sp"
-    deck.write_text("\n".join(lines + control(saved, SAMPLER_CYCLES / REFERENCE_HZ, "sampler.txt")) + "\n")
+    deck.write_text("\n".join(lines + control(saved, SAMPLER_CYCLES / reference_hz, "sampler.txt")) + "\n")
     cpu = run(deck)
 
     wave = read_wrdata(corner.folder / "sampler.txt")
     t = wave["time"]
-    period = 1 / REFERENCE_HZ
-    last = t > t[-1] - period
+    period = 1 / reference_hz
     source = crossings(t, wave["v(ref_src)"], 0.0, "rise")
     times, held = [], []
     for index in range(len(offsets)):
@@ -289,142 +255,298 @@ def sampler_points(corner, standins, offsets):
         # the last three cycles, once ref_s's mean has settled
         falls = inside_span(falls[falls > t[-1] - 3 * period], source)
         times.append(float(np.median(sampling_errors(falls, source))))
-        held.append(float(np.mean(wave[f"v(held{index})"][last])))
-    return fit_sampler(times, held, REFERENCE_HZ), cpu
+        held.append(cycle_mean(t, wave[f"v(held{index})"], t[-1] - period, t[-1]))
+    return fit_sampler(times, held, reference_hz), cpu
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--standins", default="", help="comma-separated blocks replaced by behavioural stand-ins")
-    parser.add_argument("--no-calibration", action="store_true")
-    parser.add_argument("--no-injection", action="store_true", help="hold the injector off in the settling run")
-    parser.add_argument("--cycles", type=int, default=LOCK_CYCLES)
-    args = parser.parse_args()
-    standins = {name for name in args.standins.split(",") if name}
-    calibration = not args.no_calibration and "comparator" not in standins
-    corner = Corner()
-    period = 1 / REFERENCE_HZ
-    target_hz = DIVIDE * REFERENCE_HZ
+def prerun(corner, presets, reference_hz, name, dtc_codes=None):
+    """The loop without its calibration path, injection off and VCTRL clamped, free-running for a few cycles."""
+    stop = PRERUN_CYCLES / reference_hz
+    lines = preamble(corner, f"mimvane loop {name}")
+    lines += [
+        "Vreg vreg 0 {vreg}",
+        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} 0 0 0)",
+        f"Rref ref_src ref_in {SOURCE_OHMS}",
+        "xbias vcm nbias pbias vreg 0 bias",
+        "xsampling ref_in ref_s refclk selpulse calpulse ph share_pll vctrl share_cal vct_cal vcm vreg 0 mimvane_sampling",
+        "xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg 0"
+        " mimvane_clock",
+        "xcsl ck ckb div refclk selpulse ph clkh vreg 0 csl",
+        "xdtc refclk refd dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 nbias vreg 0 dtc",
+        "xinj refd inj_en tp tn calpulse vreg 0 injector",
+        "Cload clk_out 0 200f",
+        *code_sources("band", 4, presets["band"]),
+        *code_sources("trim", 5, presets["trim"]),
+        *(code_steps("dtc", 6, dtc_codes, stop / len(dtc_codes)) if dtc_codes else code_sources("dtc", 6, presets["dtc"])),
+        "Ven inj_en_drv 0 0",
+        "Ren inj_en_drv inj_en 1k",
+        f"Vclamp vclamp 0 {presets['vctrl']:.6f}",
+        "Rclamp vclamp vctrl 10",
+        "Ikick tp tn pulse(0 1m 0 10p 10p 50p 1)",
+        f".ic v(vctrl)={presets['vctrl']:.6f} v(share_pll)={presets['vctrl']:.6f}"
+        f" v(vct_cal)={presets['vctrl']:.6f} v(share_cal)={presets['vctrl']:.6f}",
+    ]
+    lines += [f"Cwire_{net} {net} 0 {femto}f" for net, femto in TOP_WIRES_FF.items()]
+    saved = ["v(ref_src)", "v(selpulse)", "v(calpulse)", "v(vcm)"]
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines + control(saved, stop, f"{name}.txt")) + "\n")
+    cpu = run(deck)
 
-    # Oscillator points: bands at trim 16, gain and trim step on band 8
-    points = [(band, 16, 0.0) for band in BANDS]
-    points += [(8, 16, -HOLD_V), (8, 16, HOLD_V), (8, 0, 0.0), (8, 31, 0.0)]
-    table, cpu = oscillator_points(corner, standins, points)
-    band = pick_band({band: table[(band, 16, 0.0)] for band in BANDS}, target_hz)
-    curve = [(-HOLD_V, table[(8, 16, -HOLD_V)]), (0.0, table[(8, 16, 0.0)]), (HOLD_V, table[(8, 16, HOLD_V)])]
-    shift = table[(band, 16, 0.0)] - table[(8, 16, 0.0)]
-    curve = [(offset, hz + shift) for offset, hz in curve]
-    trim_step = (table[(8, 31, 0.0)] - table[(8, 0, 0.0)]) / 31
-    gain = (curve[2][1] - curve[0][1]) / (2 * HOLD_V)
-    print(f"band = {band}")
-    print(f"kvco_mhz_v = {gain / 1e6:.2f}")
-    print(f"trim_step_mhz = {trim_step / 1e6:.3f}")
-
-    # Sampler: held level against selpulse's fall
-    sampler, used = sampler_points(corner, standins, SAMPLER_OFFSETS)
-    cpu += used
-    print(f"sampler_level_v = {sampler[0]:.4f}")
-    print(f"sampler_amplitude_v = {sampler[1]:.4f}")
-    print(f"sampler_zero_ps = {sampling_time(sampler[0], sampler, REFERENCE_HZ) * 1e12:.1f}")
-
-    # Free-running run at trim 16: frequency at a first guess, calpulse against the DTC code
-    presets = {"band": band, "trim": 16, "dtc": 32, "cmptrim": 8}
-    presets["vctrl"] = corner.vreg / 2 + lock_voltage(curve, target_hz)
-    stop = PRERUN_CYCLES * period
-    deck = loop_deck(corner, presets, "prerun", standins, False, stop, 0.0, dtc_codes=[0, 63])
-    cpu += run(deck)
-    wave = read_wrdata(corner.folder / "prerun.txt")
+    wave = read_wrdata(corner.folder / f"{name}.txt")
     t = wave["time"]
-    source_rise = crossings(t, wave["v(ref_src)"], 0.0, "rise")
-    calpulse = crossings(t, wave["v(calpulse)"], corner.vreg / 2, "fall")
-    # the last pulse of each half, well after the code change
-    first = calpulse[(calpulse > period) & (calpulse < stop / 2)][-1:]
-    second = calpulse[calpulse > stop / 2 + period / 2][-1:]
     select = crossings(t, wave["v(selpulse)"], corner.vreg / 2, "fall")
-    select = select[select > period]
-    if len(first) < 1 or len(second) < 1 or len(select) < 3:
-        sys.exit("free-running run shows too few calibration or sampling pulses")
-    cal0 = float(np.median(sampling_errors(inside_span(first, source_rise), source_rise)))
-    cal63 = float(np.median(sampling_errors(inside_span(second, source_rise), source_rise)))
+    select = select[select > 1 / reference_hz]
+    if len(select) < 3:
+        sys.exit(f"loop: {name} shows {len(select)} sampling edges after its first cycle, three or more needed")
     measured = DIVIDE / float(np.median(np.diff(select)))
-    print(f"calpulse_code0_ps = {cal0 * 1e12:.1f}")
-    print(f"calpulse_range_ps = {(cal63 - cal0) * 1e12:.1f}")
-    print(f"prerun_frequency_ghz = {measured / 1e9:.5f}")
+    vcm = cycle_mean(t, wave["v(vcm)"], t[-1] - 1 / reference_hz, t[-1])
+    return wave, select, measured, vcm, cpu
 
-    def lock_point(trim, vctrl, found_hz):
-        """Control voltage for the target at this trim, and where selpulse then falls after ref_s's crossing."""
-        wanted = vctrl + (target_hz - found_hz - (trim - presets["trim"]) * trim_step) / gain
-        return wanted, sampling_time(wanted, sampler, REFERENCE_HZ)
 
-    # Trim and DTC code that put the calibration pulse, and so the injection, on the locked sampling edge
-    choice = None
-    for trim in sorted(range(2, 30), key=lambda code: abs(code - 16)):
-        vctrl, edge = lock_point(trim, presets["vctrl"], measured)
-        if edge is None:
-            continue
-        code = round((edge - cal0) / ((cal63 - cal0) / 63))
-        if 8 <= code <= 55:
-            choice = (trim, vctrl, code)
-            break
-    if choice is None:
-        sys.exit("no trim code puts the injection within the DTC's range")
-    presets["trim"], presets["vctrl"], presets["dtc"] = choice
-    print(f"trim = {presets['trim']}")
+def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, injection):
+    folder.mkdir(parents=True, exist_ok=True)
+    bits = []
+    for name, width in (("band", 4), ("trim", 5), ("cmptrim", 4), ("dtc", 6)):
+        bits += [f"{name}_bit{bit}={presets[name] >> bit & 1}" for bit in range(width)]
+    lines = [
+        "* Preset codes and control voltage for benches/loop.sp, written by benches/loop.py",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".param fref={reference_hz:.6e} ref_delay={delay_s:.6e} cycles={cycles} injection={int(injection)}",
+        f".param vctrl_preset={presets['vctrl']:.6f}",
+        f".param {' '.join(bits)}",
+    ]
+    path = folder / PRESET_FILE
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
-    # Free-running runs at the chosen codes: the control voltage is corrected from the measured frequency, a bounded
-    # number of times, and the last run gives where the selected edges fall.
-    for attempt in range(PRESET_ATTEMPTS):
-        deck = loop_deck(corner, presets, "prerun", standins, False, stop, 0.0)
-        cpu += run(deck)
-        wave = read_wrdata(corner.folder / "prerun.txt")
-        select = crossings(wave["time"], wave["v(selpulse)"], corner.vreg / 2, "fall")
-        select = select[select > period]
-        if len(select) < 3:
-            sys.exit("free-running run shows fewer than three sampling edges")
-        measured = DIVIDE / float(np.median(np.diff(select)))
-        print(f"prerun{attempt}_frequency_ghz = {measured / 1e9:.5f}")
-        if abs(measured - target_hz) < FREQUENCY_TOLERANCE_HZ or attempt == PRESET_ATTEMPTS - 1:
-            break
-        presets["vctrl"] += (target_hz - measured) / gain
-    vctrl, edge = lock_point(presets["trim"], presets["vctrl"], measured)
-    if edge is None:
-        sys.exit("the locked control voltage lies beyond the sampled sine")
-    presets["dtc"] = min(63, max(0, round((edge - cal0) / ((cal63 - cal0) / 63))))
-    print(f"vctrl_preset = {presets['vctrl']:.4f}")
-    print(f"dtc = {presets['dtc']}")
-    print(f"lock_edge_ps = {edge * 1e12:.1f}")
 
-    # Reference delayed so that the sampling edge starts STEP_S late. The source starts from zero after that
-    # delay, so that the coupling capacitors start uncharged in both runs.
-    delay = (select[-1] - edge - STEP_S) % period
+def start_loop(corner, folder, presets, reference_hz, delay_s, cycles, injection):
+    path = write_presets(corner, folder, presets, reference_hz, delay_s, cycles, injection)
+    if not path.is_file():
+        sys.exit(f"loop: the preset file {path} was not written")
+    return Simulation(DECK, folder)
 
-    deck = loop_deck(corner, presets, "main", standins, calibration, args.cycles * period, delay,
-                     injection=not args.no_injection)
-    cpu += run(deck)
-    wave = read_wrdata(corner.folder / "main.txt")
+
+def trajectory(wave, vreg):
     t = wave["time"]
-    select = crossings(t, wave["v(selpulse)"], corner.vreg / 2, "fall")
+    select = crossings(t, wave["v(xtop.selpulse)"], vreg / 2, "fall")
     reference = crossings(t, wave["v(ref_src)"], 0.0, "rise")
     select = select[(select > reference[0]) & (select < reference[-1])]
     if not one_edge_per_cycle(select, reference):
-        sys.exit("the sampling edge is not once per reference cycle")
-    errors = sampling_errors(select, reference)
-    settled = errors[-1]
-    with open(corner.folder / "phase_error.csv", "w", newline="") as handle:
+        sys.exit("loop: the sampling edge is not once per reference cycle")
+    return select, reference, sampling_errors(select, reference)
+
+
+def write_trajectory(path, select, errors, settled):
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "time_ns", "error_ps"])
         for index, (time, error) in enumerate(zip(select, errors)):
             writer.writerow([index, f"{time * 1e9:.4f}", f"{(error - settled) * 1e12:.4f}"])
 
-    if calibration:
-        print(f"sw_toggles = {toggles(t, wave['v(sw)'], corner.vreg / 2)}")
-        print(f"dtc_final = {read_code([wave[f'v(dtc{bit})'][-1] for bit in range(6)], corner.vreg / 2)}")
+
+def find_presets(corner, reference_hz):
+    """Band, trim, DTC code and VCTRL for lock at reference_hz, the sampling edge's lock time and the CPU used."""
+    period = 1 / reference_hz
+    target_hz = DIVIDE * reference_hz
+    cpu = 0.0
+
+    # Every band at mid trim, then gain and trim step on the chosen one
+    table, used = oscillator_points(corner, [(band, MID_TRIM, 0.0) for band in BANDS], "bands")
+    cpu += report_cpu("bands", used)
+    bands = {band: table[(band, MID_TRIM, 0.0)] for band in BANDS}
+    band = pick_band(bands, target_hz)
+    print(f"band = {band}")
+    print(f"band_frequency_ghz = {bands[band] / 1e9:.4f}")
+    points = [(band, MID_TRIM, -HOLD_V), (band, MID_TRIM, HOLD_V), (band, 0, 0.0), (band, 31, 0.0)]
+    table, used = oscillator_points(corner, points, "gain")
+    cpu += report_cpu("gain", used)
+    curve = [(-HOLD_V, table[points[0]]), (0.0, bands[band]), (HOLD_V, table[points[1]])]
+    trim_step = (table[points[3]] - table[points[2]]) / 31
+    gain = (curve[2][1] - curve[0][1]) / (2 * HOLD_V)
+    print(f"kvco_mhz_v = {gain / 1e6:.2f}")
+    print(f"trim_step_mhz = {trim_step / 1e6:.3f}")
+
+    # Sampler: held level against selpulse's fall
+    sampler, used = sampler_points(corner, SAMPLER_OFFSETS, reference_hz)
+    cpu += report_cpu("sampler", used)
+    print(f"sampler_level_v = {sampler[0]:.4f}")
+    print(f"sampler_amplitude_v = {sampler[1]:.4f}")
+    print(f"sampler_zero_ps = {sampling_time(sampler[0], sampler, reference_hz) * 1e12:.1f}")
+
+    # Free-running run at mid trim: frequency at a first guess, calpulse against the DTC code
+    presets = {"band": band, "trim": MID_TRIM, "dtc": 32, "cmptrim": 8}
+    # A first guess outside the window is pulled in, and the trim search below brings the band to the target.
+    offset = min(HOLD_V, max(-HOLD_V, lock_voltage(curve, target_hz)))
+    presets["vctrl"] = corner.vreg / 2 + offset
+    wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, "prerun_dtc", dtc_codes=list(CALIBRATION_CODES))
+    cpu += report_cpu("prerun_dtc", used)
+    t = wave["time"]
+    stop = t[-1]
+    source_rise = crossings(t, wave["v(ref_src)"], 0.0, "rise")
+    # Only pulses within the reference's span count. At fast, CALPULSE comes before the crossing it belongs to, so
+    # the run's last pulse falls after the last crossing.
+    calpulse = inside_span(crossings(t, wave["v(calpulse)"], corner.vreg / 2, "fall"), source_rise)
+    # the last pulse of each half, well after the code change
+    first = calpulse[(calpulse > period) & (calpulse < stop / 2)][-1:]
+    second = calpulse[calpulse > stop / 2 + period / 2][-1:]
+    if len(first) < 1 or len(second) < 1:
+        sys.exit(f"loop: calpulse missing at DTC code {CALIBRATION_CODES[0] if len(first) < 1 else CALIBRATION_CODES[1]}")
+    low = float(sampling_errors(first, source_rise)[0])
+    high = float(sampling_errors(second, source_rise)[0])
+    step = (high - low) / (CALIBRATION_CODES[1] - CALIBRATION_CODES[0])
+    if step <= 0:
+        sys.exit(f"loop: calpulse does not move later with the DTC code ({step * 1e12:.2f} ps per code)")
+    print(f"calpulse_code{CALIBRATION_CODES[0]}_ps = {low * 1e12:.1f}")
+    print(f"calpulse_step_ps = {step * 1e12:.2f}")
+    print(f"prerun_frequency_ghz = {measured / 1e9:.5f}")
+
+    def lock_point(band, trim, vctrl, found_hz):
+        """Control voltage for the target at this band and trim, and where selpulse then falls after ref_s's crossing.
+
+        Other bands are taken to keep their spacing at mid trim, and to share the gain and trim step of the band
+        that was measured.
+        """
+        shift = bands[band] - bands[presets["band"]] + (trim - presets["trim"]) * trim_step
+        wanted = vctrl + (target_hz - found_hz - shift) / gain
+        return wanted, sampling_time(wanted, sampler, reference_hz)
+
+    def code_for(edge):
+        return CALIBRATION_CODES[0] + round((edge - low) / step)
+
+    def choose(found_hz):
+        """Band and trim nearest mid-range whose lock puts VCTRL inside its window and the DTC code away from both ends.
+
+        The assembled loop runs some 20 MHz below the oscillator copies of the band run, so the band is chosen again
+        here from a measured frequency.
+        """
+        for trim in sorted(range(2, 30), key=lambda code: abs(code - MID_TRIM)):
+            for band in sorted(bands, key=lambda code: abs(code - presets["band"])):
+                vctrl, edge = lock_point(band, trim, presets["vctrl"], found_hz)
+                if edge is None or abs(vctrl - vcm) > HOLD_V:
+                    continue
+                code = code_for(edge)
+                if DTC_MARGIN <= code <= 63 - DTC_MARGIN:
+                    return band, trim, vctrl, code
+        sys.exit(f"loop: no band and trim put the injection within DTC codes {DTC_MARGIN} to {63 - DTC_MARGIN}"
+                 f" with VCTRL inside VCM +/- {HOLD_V} V")
+
+    # Free-running runs at the chosen codes. A 2 MHz error moves the locked sampling edge by about 30 DTC codes
+    # through VCTRL, so trim and code are chosen again from every measured frequency, a bounded number of times.
+    presets["band"], presets["trim"], presets["vctrl"], presets["dtc"] = choose(measured)
+    print(f"band_chosen = {presets['band']}")
+    print(f"trim = {presets['trim']}")
+    for attempt in range(PRESET_ATTEMPTS):
+        check_control(presets["vctrl"], vcm, HOLD_V)
+        wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, f"prerun{attempt}")
+        cpu += report_cpu(f"prerun{attempt}", used)
+        print(f"prerun{attempt}_frequency_ghz = {measured / 1e9:.5f}")
+        vctrl, edge = lock_point(presets["band"], presets["trim"], presets["vctrl"], measured)
+        code = None if edge is None else code_for(edge)
+        settled = abs(measured - target_hz) < FREQUENCY_TOLERANCE_HZ
+        if (settled and code is not None and DTC_MARGIN <= code <= 63 - DTC_MARGIN) or attempt == PRESET_ATTEMPTS - 1:
+            break
+        presets["band"], presets["trim"], presets["vctrl"], presets["dtc"] = choose(measured)
+        print(f"band{attempt} = {presets['band']}")
+        print(f"trim{attempt} = {presets['trim']}")
+    check_control(vctrl, vcm, HOLD_V)
+    if edge is None:
+        sys.exit("loop: the locked control voltage lies beyond the sampled sine")
+    presets["vctrl"], presets["dtc"] = vctrl, code
+    if not 0 <= presets["dtc"] <= 63:
+        sys.exit(f"loop: the lock edge needs DTC code {presets['dtc']}, outside 0 to 63")
+    print(f"vcm_v = {vcm:.4f}")
+    print(f"vctrl_preset = {presets['vctrl']:.4f}")
+    print(f"dtc = {presets['dtc']}")
+    print(f"lock_edge_ps = {edge * 1e12:.1f}")
+    return presets, edge, select[-1], cpu
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reference-mhz", type=float, default=REFERENCE_HZ / 1e6)
+    parser.add_argument("--presets-only", action="store_true", help="stop after the presets")
+    parser.add_argument("--cycles", type=int, help="length of the settling run in reference cycles")
+    args = parser.parse_args()
+    corner = Corner()
+    check_inputs(corner)
+    reference_hz = args.reference_mhz * 1e6
+    period = 1 / reference_hz
+    print(f"reference_mhz = {args.reference_mhz:.2f}")
+
+    presets, edge, last_select, cpu = find_presets(corner, reference_hz)
+    if args.presets_only:
+        print(f"cpu_s = {cpu:.1f}")
+        return
+
+    # Reference delayed so that the sampling edge starts STEP_S late. The source starts from zero after that delay,
+    # so that the coupling capacitors start uncharged in every run.
+    delay = (last_select - edge - STEP_S) % period
+
+    # The injection-off run goes beside the settling run at typical, where the machine has a second core.
+    name = os.environ.get("SIGNOFF_CORNER", "typical")
+    cycles = args.cycles or LOCK_CYCLES.get(name, max(LOCK_CYCLES.values()))
+    print(f"settling_cycles = {cycles}")
+    settling = start_loop(corner, corner.folder, presets, reference_hz, delay, cycles, True)
+    typical = name == "typical"
+    open_folder = corner.folder / "injection_off"
+    # the cores this process may use, as nproc counts them
+    side_by_side = typical and len(os.sched_getaffinity(0)) >= 2
+    opened = start_loop(corner, open_folder, presets, reference_hz, delay, OPEN_CYCLES, False) if side_by_side else None
+    try:
+        cpu += report_cpu("settling", settling.wait())
+    except SystemExit:
+        if opened is not None:
+            opened.process.kill()
+        raise
+    if typical:
+        if opened is None:
+            opened = start_loop(corner, open_folder, presets, reference_hz, delay, OPEN_CYCLES, False)
+        cpu += report_cpu("injection_off", opened.wait())
+
+    # Settling run
+    wave = read_wrdata(corner.folder / "loop.txt")
+    t = wave["time"]
+    select, reference, errors = trajectory(wave, corner.vreg)
+    settled = errors[-1]
+    write_trajectory(corner.folder / "phase_error.csv", select, errors, settled)
+    print(f"sw_toggles = {toggles(t, wave['v(sw)'], corner.vdd / 2)}")
+    print(f"dtc_final = {read_code([wave[f'v(dtc{bit})'][-1] for bit in range(6)], corner.vdd / 2)}")
     print(f"start_error_ps = {(errors[0] - edge) * 1e12:.3f}")
     print(f"settled_edge_ps = {settled * 1e12:.3f}")
+
+    # Output clock over the last ten reference cycles
+    clock = crossings(t, wave["v(clk_out)"], corner.vreg / 2, "rise")
+    ratio = clock_ratio(clock, reference)
+    print(f"clk_out_ratio = {ratio:.4f}")
+
+    # Control voltages over the last reference cycle, and the ripple at twice the tank's frequency
+    end = reference[-1]
+    for net, label in (("xtop.vctrl", "vctrl"), ("xtop.share_pll", "vct_pll"), ("xtop.share_cal", "vct_cal")):
+        print(f"{label}_final = {cycle_mean(t, wave[f'v({net})'], end - period, end):.4f}")
+    # The tank's own crossings give the ripple's frequency, since CLK_OUT may have lost pulses.
+    tank = crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0, "rise", hysteresis=0.1)
+    ripple_hz = 2 * clock_ratio(tank, reference) * reference_hz
+    quiet = select[-2] + 1e-9
+    for net, label in (("xtop.vctrl", "vctrl"), ("xtop.share_pll", "vct_pll")):
+        amplitude = tone_amplitude(t, wave[f"v({net})"], ripple_hz, quiet, quiet + RIPPLE_WINDOW_S)
+        print(f"{label}_ripple_mv = {2e3 * amplitude:.3f}")
+
+    if typical:
+        opened_wave = read_wrdata(open_folder / "loop.txt")
+        open_select, _, open_errors = trajectory(opened_wave, corner.vreg)
+        write_trajectory(corner.folder / "phase_error_injection_off.csv", open_select, open_errors, settled)
+        print(f"injection_off_end_error_ps = {(open_errors[-1] - settled) * 1e12:.3f}")
+
     print(f"lock_error_ps = {lock_error(errors) * 1e12:.4f}")
-    print(f"vctrl_final = {float(wave['v(vctrl)'][-1]):.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    if abs(ratio - DIVIDE) > RATIO_TOLERANCE:
+        sys.exit(f"loop: CLK_OUT runs at {ratio:.4f} times the reference, not {DIVIDE}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"loop: {error}")

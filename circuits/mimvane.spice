@@ -12,7 +12,9 @@ xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb 
 xcsl ck ckb div refclk selpulse ph clkh vreg vss csl
 xdtc refclk refd dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 nbias vreg vss dtc
 xinj refd inj_en tp tn calpulse vreg vss injector
-xcalibration vctrl vct_cal sw tie cmptrim0 cmptrim1 cmptrim2 cmptrim3 clkh cmp nbias vreg vss mimvane_calibration
+* The calibration compares the sampled nodes ahead of the filter resistors, because vctrl carries the tank's
+* common-mode ripple at twice its frequency through the varactor wells, which the buffers would rectify.
+xcalibration share_pll share_cal sw tie cmptrim0 cmptrim1 cmptrim2 cmptrim3 clkh cmp nbias vreg vss mimvane_calibration
 
 * wires between groups, estimates doubled until the blocks are drawn
 Cwrefclk refclk vss 20f

@@ -70,3 +70,52 @@ def inside_span(edges, reference_edges):
         raise ValueError("fewer than two reference crossings")
     half = np.median(np.diff(reference_edges)) / 2
     return edges[(edges >= reference_edges[0] - half) & (edges <= reference_edges[-1] + half)]
+
+
+def clock_ratio(clock_edges, reference_edges, cycles=10):
+    """Frequency of a clock over the last cycles of the reference, as a multiple of the reference frequency."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if len(reference_edges) < cycles + 1:
+        raise ValueError(f"only {len(reference_edges)} reference crossings, {cycles + 1} needed")
+    start, stop = reference_edges[-cycles - 1], reference_edges[-1]
+    inside = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
+    if len(inside) < 2:
+        raise ValueError("fewer than two clock edges over the last reference cycles")
+    clock_hz = (len(inside) - 1) / (inside[-1] - inside[0])
+    return float(clock_hz * (stop - start) / cycles)
+
+
+def cycle_mean(t, y, start, stop):
+    """Time-weighted mean of y from start to stop."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or len(t) < 2:
+        raise ValueError("t and y must be equal arrays of two samples or more")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"{start} to {stop} s lies outside the data")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def tone_amplitude(t, y, frequency, start, stop, points_per_period=64):
+    """Amplitude of the tone at frequency in y over whole periods from start, with the mean and a slope removed."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    periods = int((stop - start) * frequency)
+    if periods < 1:
+        raise ValueError("the window is shorter than one period")
+    stop = start + periods / frequency
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"{start} to {stop} s lies outside the data")
+    count = periods * points_per_period
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    values = np.interp(grid, t, y)
+    phase = 2 * np.pi * frequency * grid
+    matrix = np.column_stack([np.ones(count), grid - grid.mean(), np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return float(np.hypot(coefficients[2], coefficients[3]))

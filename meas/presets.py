@@ -53,3 +53,10 @@ def sampling_time(level_v, fit, reference_hz):
     if abs(level_v - mean) >= amplitude:
         return None
     return (math.asin((level_v - mean) / amplitude) - phase) / (2 * math.pi * reference_hz)
+
+
+def check_control(vctrl, vcm, window):
+    """Refuse a control voltage farther than window from vcm."""
+    if not abs(vctrl - vcm) <= window:
+        raise ValueError(
+            f"VCTRL of {vctrl:.3f} V lies outside VCM +/- {window} V ({vcm - window:.3f} to {vcm + window:.3f} V)")

@@ -107,3 +107,74 @@ def test_inside_span_keeps_edges_near_the_reference():
     assert inside_span(edges, ref) == pytest.approx(edges[1:4])
     with pytest.raises(ValueError):
         inside_span(edges, ref[:1])
+
+
+def test_clock_ratio_counts_the_divide_ratio():
+    from meas.loop import clock_ratio
+
+    ref = reference()
+    clock = np.arange(0, ref[-1] + PERIOD, PERIOD / 32) + 17e-12
+    assert clock_ratio(clock, ref) == pytest.approx(32, abs=1e-6)
+    assert clock_ratio(clock[::2], ref) == pytest.approx(16, abs=1e-6)
+    slow = np.arange(0, ref[-1] + PERIOD, PERIOD / 31)
+    assert clock_ratio(slow, ref) == pytest.approx(31, abs=1e-6)
+
+
+def test_clock_ratio_uses_only_the_last_cycles():
+    from meas.loop import clock_ratio
+
+    ref = reference()
+    early = np.arange(0, ref[10], PERIOD / 20)
+    late = np.arange(ref[10], ref[-1] + PERIOD, PERIOD / 32)
+    assert clock_ratio(np.concatenate([early, late]), ref) == pytest.approx(32, abs=1e-6)
+
+
+def test_clock_ratio_fails_without_edges():
+    from meas.loop import clock_ratio
+
+    with pytest.raises(ValueError):
+        clock_ratio([], reference())
+    with pytest.raises(ValueError):
+        clock_ratio(np.arange(0, 1e-7, 1e-10), reference(cycles=5))
+
+
+def test_cycle_mean_weights_by_time():
+    from meas.loop import cycle_mean
+
+    t = np.array([0.0, 1e-9, 1.1e-9, 10e-9])
+    y = np.array([1.0, 1.0, 0.0, 0.0])
+    assert cycle_mean(t, y, 0.0, 10e-9) == pytest.approx(0.105, rel=1e-9)
+    ramp = np.linspace(0, 10e-9, 7)
+    assert cycle_mean(ramp, ramp * 1e8, 2e-9, 6e-9) == pytest.approx(0.4)
+
+
+def test_cycle_mean_refuses_a_window_outside_the_data():
+    from meas.loop import cycle_mean
+
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        cycle_mean(t, t, 5e-9, 12e-9)
+    with pytest.raises(ValueError):
+        cycle_mean(t, t, 6e-9, 5e-9)
+
+
+def test_tone_amplitude_finds_the_ripple_under_a_drift():
+    from meas.loop import tone_amplitude
+
+    t = np.linspace(0, 20e-9, 40001)
+    ripple = 1e-3 * np.sin(2 * np.pi * 6.4e9 * t + 0.7)
+    drift = 0.75 + 2e6 * t
+    other = 5e-3 * np.sin(2 * np.pi * 3.2e9 * t)
+    assert tone_amplitude(t, drift + ripple + other, 6.4e9, 2e-9, 8e-9) == pytest.approx(1e-3, rel=0.01)
+    assert tone_amplitude(t, drift + other, 6.4e9, 2e-9, 8e-9) < 2e-5
+    assert tone_amplitude(t, drift + 2 * ripple, 6.4e9, 2e-9, 8e-9) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_tone_amplitude_fails_on_a_bad_window():
+    from meas.loop import tone_amplitude
+
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        tone_amplitude(t, t, 6.4e9, 9e-9, 12e-9)
+    with pytest.raises(ValueError):
+        tone_amplitude(t, t, 6.4e9, 1e-9, 1.1e-10 + 1e-9)

@@ -63,3 +63,23 @@ def test_fit_sampler_needs_three_distinct_points():
         fit_sampler((1e-10, 2e-10), (0.7, 0.8), 100e6)
     with pytest.raises(ValueError):
         fit_sampler((1e-10, 1e-10, 2e-10), (0.7, 0.7, 0.8), 100e6)
+
+
+def test_check_control_keeps_the_window():
+    from meas.presets import check_control
+
+    check_control(0.75 + 0.31, 0.75, 0.32)
+    check_control(0.75 - 0.31, 0.75, 0.32)
+    with pytest.raises(ValueError, match="outside VCM"):
+        check_control(3.10, 0.75, 0.32)
+    with pytest.raises(ValueError):
+        check_control(0.75 - 0.33, 0.75, 0.32)
+    with pytest.raises(ValueError):
+        check_control(float("nan"), 0.75, 0.32)
+
+
+def test_pick_band_searches_every_band():
+    bands = {band: 2.9e9 + band * 0.04e9 for band in range(16)}
+    assert pick_band(bands, 3.29e9) == 10
+    assert pick_band(bands, 3.115e9) == 5
+    assert pick_band(dict(reversed(list(bands.items()))), 3.5e9) == 15
