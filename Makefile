@@ -3,12 +3,12 @@
 CONFIG ?= signoff/mimvane.toml
 CORNER ?= typical
 BENCH ?= osc
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
 export TMPDIR ?= /tmp
 
-.PHONY: loop smoke sim test test-python test-rtl check signoff pending plots cosim clean
+.PHONY: loop smoke sim crossings test test-python test-rtl check signoff pending cosim clean
 
 # closed loop on transistors at one corner, with the tracker's d_cosim image built first
 LOOP_OUT ?= build/loop/$(CORNER)
@@ -20,6 +20,10 @@ loop: cosim
 # one bench at one corner, for example make sim BENCH=dtc CORNER=slow
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 cosim:
 	bash scripts/cosim.sh

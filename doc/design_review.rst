@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked only from the
 requirements and the plan. Each finding below is a concrete case that broke the plan, with the fix that the plan
 took in and the run or test that now covers it. Findings R1 to R11 come from the first review, C1 to C6 from a
-second reading of the plan. A run named here is a ``signoff sim`` or ``signoff run`` of
-``signoff/mimvane.toml`` unless it says otherwise, and every figure is from the schematic.
+second reading of the plan, T1 to T15 from a review of the first transistor loop (its netlists, notes, waveforms
+and a CI run) and D1 to D5 from a reading of the revised plan. A run named here is a ``signoff sim`` or
+``signoff run`` of ``signoff/mimvane.toml`` unless it says otherwise, and every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +130,122 @@ second reading of the plan. A run named here is a ``signoff sim`` or ``signoff r
        domain.
      - wrong status to the user
      - The watchdog clears lock and inj_en and sets lol asynchronously, with release synchronised to CLKH.
+     - Not built yet (logic).
+   * - T1
+     - The tank buffer, divider and selection stopped near 3.08 GHz at ss, 125 C and VREG 1.45 V (speed bench
+       -12.1 %, -9.8 % cold), so SELPULSE never fired in the loop at slow.
+     - blocks the loop at slow
+     - Tank buffer mirror current raised (reference resistor l = 10 to 4), so ck swings rail to rail from the
+       weakest band at ss; selection retimed with each flip-flop output driving one gate. Seven further
+       attempts on the selection and divider are recorded in the note on the clock path at the slow corner.
+     - ``speed`` bench: typical and fast met; slow still misses on 1.45 V (-7.6 % at -40 C, 0.0 % at 125 C),
+       listed in ``signoff/pending``.
+   * - T2
+     - The output buffer did not toggle at 3.2 GHz at slow.
+     - forwarded clock dead at slow
+     - Seven-stage chain on lvt nfets with every second stage AC-coupled and self-biased at its trip point.
+     - ``output`` bench, rows output_duty and output_swing at every corner. At ss, -40 C it still does not
+       toggle (``doc/crossings.md``, listed).
+   * - T3
+     - CALPULSE's replica differed from the real chain by 20.5 ps at slow.
+     - misses timing_error
+     - Replica rebuilt from a mirror-paced stage, split-gate stages, copies of the tank buffer's stages and the
+       selection's NAND and inverter, with the sampler's load.
+     - Injector development bench and the ``timing`` bench (``replica_ps``). Still open: -11.1 to +5.8 ps at the
+       corners in the injector bench, 23 to 40 ps in the timing bench, +130 ps at ss, -40 C (listed).
+   * - T4
+     - The DTC's step reached 11.4 ps at ss, -40 C and its range fell to 125 ps at ff, 125 C, 1.71 V.
+     - misses dtc_step, dtc_range
+     - Ramp current made in the DTC from a copy of its own trip device across a resistor, so current and trip
+       swing move together; MOS bank units.
+     - ``dtc`` bench at the three corners; both crossings in ``doc/crossings.md``. Planted fault
+       ``dtc_bank_msb`` fails dtc_step.
+   * - T5
+     - The IP had no top-level netlist.
+     - no deliverable top level
+     - ``circuits/mimvane.spice`` with the port table's ports and block groups (sampling, clock, calibration)
+       that the benches instantiate; never listed as a cell.
+     - ``loop``, ``output``, ``timing`` and ``spur`` benches include it.
+   * - T6
+     - The typical loop run took 2087 to 2307 CPU s.
+     - costs CI time
+     - Injector segments as single devices with ``m``; presets from small decks; CPU printed for every run.
+     - ``loop`` bench ``cpu_*_s`` figures: the settling run takes about 14 to 25 CPU minutes a corner. The
+       two-run form is not built (listed).
+   * - T7
+     - The loop removed 21 % of its error per cycle while one pulse removes 0.35.
+     - model would disagree
+     - Explained from the waveforms: at 60 to 75 ps of error the pulse lands near the peak of the tank swing
+       and mostly removes amplitude, and the first cycles are the type-I path.
+     - Note on the loop's injection rate. The model's fit over consecutive pulses (D3) is not built.
+   * - T8
+     - The speed bench assumed a 3.50 GHz top and 0.4 V a side.
+     - hides the slow corner
+     - The bench runs the oscillator at its own corner and point for the top frequency and the smallest swing.
+     - ``speed`` bench (``f_osc_max_ghz``, the swing check in ``meas/speed.py``).
+   * - T9
+     - Kvco at VCM + 0.32 V fell to 0.60 of its mid value at slow; sampler tau 50 to 53 ps at slow.
+     - slower lock at slow
+     - Sampler switches now reach 30.5 ps at slow, behind a matched 149 ps network from REF_S (T11).
+     - ``benches/rspd.sp`` (development). Kvco is unchanged and waits for lock_time in the model (listed).
+   * - T10
+     - The loop bench's presets tried three bands and extrapolated VCTRL to 3.10 V at slow.
+     - loop bench fails at slow and fast
+     - Every band searched, a control voltage outside VCM +/- 0.32 V refused, CALPULSE read at two codes.
+     - ``loop`` bench at every corner; ``tests/test_presets.py``. The two ends of the reference range are not
+       shown at every corner (listed).
+   * - T11
+     - The two samplers kicked each other through REF_S, so the held difference had the wrong sign near d = 0.
+     - calibration settles tens of ps away
+     - Each sampler behind its own 124 ohm and 0.5 pF from REF_S.
+     - ``timing`` bench sweep (``pair_monotonic``) at every corner and sample; ``benches/sampler_pair.sp``.
+   * - T12
+     - The reference buffer's input stage set 1.5 ps rms per edge against 0.3 ps.
+     - misses jitter
+     - None found yet; three attempts are recorded in the note on the reference buffer's edge noise.
+     - ``benches/refbuf.sp`` prints the jitter per edge (1.84 ps at typical). Open (listed).
+   * - T13
+     - At ss, -40 C the comparator's level shift saturated at VCM + 0.32 V (gain 0.086 against 0.66).
+     - offset and noise up to eleven times
+     - Level shift by a resistor divider to VREG, lvt latch pair, an NMOS-input half in the OTA.
+     - ``benches/ota.sp`` and ``benches/comparator.sp``: gain ratio 0.87 to 1.04 at every corner and at
+       ss, -40 C.
+   * - T14
+     - VCTRL carried 43 mV at 6.44 GHz and the calibration buffered VCTRL itself.
+     - offset that chopping cannot remove
+     - The calibration takes the share nodes ahead of the filter resistors; control voltages are printed as
+       means over a reference cycle.
+     - ``loop`` bench (``vct_pll_ripple_mv`` 0.2 to 0.5 mV); ``osc`` bench prints the ripple's frequency shift.
+       The wells themselves are unchanged.
+   * - T15
+     - ``make loop`` failed on a fresh clone for want of the d_cosim image.
+     - main command fails
+     - ``make loop`` builds the image first, and the loop bench checks its inputs before the first run.
+     - ``make loop``; ``.ci/run`` on a clean clone.
+   * - D1
+     - The trim search decided with an untrimmed comparator.
+     - slow lock
+     - Offset trim first with the swap tied, kept through restarts.
+     - ``timing`` bench runs the trim search first with the swap tied. The logic is not built.
+   * - D2
+     - A 4-bit trim leaves a dead zone in which chopped decisions cancel.
+     - misses timing_error
+     - Flip point found in each swap phase and their mean taken.
+     - ``timing`` bench (``offset_ps``, ``dead_zone_ps``). The trim step spreads too far at fast (listed).
+   * - D3
+     - A model fitted to one pulse removes 40 % per cycle where the transistors remove 21 %.
+     - misses model_agreement
+     - Injection fitted over consecutive pulses on a running oscillator.
+     - Not built yet (model).
+   * - D4
+     - At 21 % per cycle every corner would pass 30 CPU minutes with an injection-off run beside it.
+     - step_error_pct without a trajectory
+     - The two runs go side by side; the injection-off run is ten cycles at typical.
+     - ``loop`` bench at typical writes both trajectories.
+   * - D5
+     - A +/-16 accumulator walks the DTC at 100 to 200 kHz in tracking.
+     - jitter
+     - Tracking threshold +/-4096 decisions.
      - Not built yet (logic).
 
 Results behind the table
