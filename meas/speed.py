@@ -8,7 +8,7 @@ import numpy as np
 
 from meas.edges import crossings, read_wrdata
 
-# short oscillator runs ahead of the sweep, as in benches/speed.sp
+# oscillator deck ahead of the sweep, as in benches/speed.py
 OSC_SETTLE_S = 6.5e-9
 OSC_SWING_FROM_S = 7.5e-9
 OSC_MIN_CYCLES = 6
@@ -16,7 +16,7 @@ OSC_MIN_CYCLES = 6
 # the stand-in must swing what the weakest band gives, to this share
 SWING_TOLERANCE = 0.02
 
-# tank stand-in timing, as in benches/speed.sp
+# tank stand-in timing, as in benches/speed.py
 F_START_HZ = 3.0e9
 HOLD_END_S = 5e-9
 RATE_HZ_PER_S = 8e15

@@ -1,3 +1,7 @@
+import importlib.util
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -342,3 +346,132 @@ def test_no_pulse_near_the_read_point_leaves_out_only_the_selpulse_delay():
     assert "selpulse_delay_ps" not in result
     assert 3.0 < result["f_max_ghz"] < 3.16
     assert result["ck_delay_ps"] == pytest.approx(100, abs=3)
+
+
+# command bench
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("speed_bench", Path(__file__).resolve().parents[1] / "benches" / "speed.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+def point_environment(tmp_path, temp="-40", vreg="1.45", vdd="1.71"):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n.param vdd=1.71\n.param vreg=1.45\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_TEMP": temp, "SIGNOFF_VREG": vreg, "SIGNOFF_VDD": vdd}
+
+
+def last_setting(deck, pattern):
+    return re.findall(pattern, deck)[-1]
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VREG", "SIGNOFF_VDD"])
+def test_point_needs_every_setting(tmp_path, missing):
+    environment = point_environment(tmp_path)
+    del environment[missing]
+    with pytest.raises(ValueError):
+        bench.Point(environment)
+
+
+def test_both_decks_carry_the_point(tmp_path):
+    # the header holds the corner's 125 C, so the point's -40 C must come after it
+    point = bench.Point(point_environment(tmp_path, temp="-40", vreg="1.55"))
+    for deck in (bench.oscillator_deck(point), bench.sweep_deck(point, 0.26)):
+        assert deck.index(".include") > 0
+        assert float(last_setting(deck, r"\.temp (\S+)")) == -40
+        assert float(last_setting(deck, r"vreg=(\S+)")) == 1.55
+        assert float(last_setting(deck, r"vdd=(\S+)")) == 1.71
+        assert deck.index(str(point.header)) < deck.rindex(".temp")
+
+
+def test_only_the_oscillator_deck_holds_the_oscillator(tmp_path):
+    point = bench.Point(point_environment(tmp_path))
+    oscillator_deck = bench.oscillator_deck(point)
+    sweep_deck = bench.sweep_deck(point, 0.26)
+    assert " vco" in oscillator_deck and "osc_top.txt" in oscillator_deck and "osc_low.txt" in oscillator_deck
+    for cell in (" vco", " coil", " injector", " bias", " loop_filter"):
+        assert cell not in sweep_deck
+    assert " div32" in sweep_deck and " csl" in sweep_deck
+
+
+def test_sweep_deck_takes_the_swing(tmp_path):
+    point = bench.Point(point_environment(tmp_path))
+    deck = bench.sweep_deck(point, 0.2573)
+    assert re.search(r"^Vamp vamp 0 0\.2573$", deck, re.MULTILINE)
+
+
+@pytest.mark.parametrize("swing_v", [0.0, -0.26, float("nan")])
+def test_sweep_deck_refuses_a_dead_oscillator(tmp_path, swing_v):
+    with pytest.raises(ValueError):
+        bench.sweep_deck(bench.Point(point_environment(tmp_path)), swing_v)
+
+
+def test_run_passes_a_clean_deck(tmp_path):
+    deck = tmp_path / "clean.sp"
+    deck.write_text("clean\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    assert bench.run(deck) >= 0
+
+
+def test_run_raises_on_a_failed_deck(tmp_path):
+    deck = tmp_path / "failed.sp"
+    deck.write_text((Path("tests/cases/speed_failed_deck.sp")).read_text())
+    with pytest.raises(RuntimeError):
+        bench.run(deck)
+
+
+def fake_run(top_hz=3.5e9, swing_v=0.26, fail_on=None):
+    """Stand-in for ngspice that writes what each deck would and records the decks it was given."""
+    decks = []
+
+    def run(deck):
+        decks.append(deck.read_text())
+        if deck.stem == fail_on:
+            raise RuntimeError(f"ngspice failed on {deck}")
+        if "osc_top.txt" in decks[-1]:
+            write_wrdata(deck.parent / "osc_top.txt", oscillator(top_hz))
+            write_wrdata(deck.parent / "osc_low.txt", oscillator(2.5e9, swing_v, swing_v + 0.01))
+        else:
+            data = sweep()
+            data["v(vamp)"] = np.full_like(data["time"], float(re.search(r"^Vamp vamp 0 (\S+)$", decks[-1], re.MULTILINE)[1]))
+            write_wrdata(deck.parent / "speed.txt", data)
+        return 1.0
+
+    return run, decks
+
+
+def test_bench_passes_the_swing_to_the_sweep(tmp_path, monkeypatch, capsys):
+    for name, value in point_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    run, decks = fake_run(top_hz=3.4e9, swing_v=0.26)
+    monkeypatch.setattr(bench, "run", run)
+    assert bench.main() == 0
+    assert len(decks) == 2
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f_osc_max_ghz"]) == pytest.approx(3.4, rel=1e-3)
+    assert float(printed["osc_swing_v"]) == pytest.approx(0.26, rel=0.01)
+    assert "margin_pct" in printed and "cpu_s_sweep" in printed
+
+
+@pytest.mark.parametrize("fail_on", ["speed_oscillator", "speed_sweep"])
+def test_bench_fails_with_either_run(tmp_path, monkeypatch, capsys, fail_on):
+    for name, value in point_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    run, _ = fake_run(fail_on=fail_on)
+    monkeypatch.setattr(bench, "run", run)
+    assert bench.main() == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_bench_fails_outside_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main() == 1
+    assert "=" not in capsys.readouterr().out
