@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.registers import code_sources  # noqa: E402
 from meas.edges import crossings, read_wrdata  # noqa: E402
 from meas.loop import (  # noqa: E402
     clock_ratio,
@@ -99,16 +100,6 @@ def check_inputs(corner):
 
 def preamble(corner, title):
     return [title, f".include {corner.header}", f".include {corner.netlist}", f".include {TOP}"]
-
-
-def code_sources(name, width, code, suffix=""):
-    """Static code bits, each through 1 kohm from a register output."""
-    lines = []
-    for bit in range(width):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"V{name}{bit}{suffix} {name}{bit}{suffix}_drv 0 {level}")
-        lines.append(f"R{name}{bit}{suffix} {name}{bit}{suffix}_drv {name}{bit}{suffix} 1k")
-    return lines
 
 
 def code_steps(name, width, codes, hold_s):

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.registers import code_sources  # noqa: E402
 from meas import timing  # noqa: E402
 from meas.edges import read_wrdata  # noqa: E402
 
@@ -51,16 +52,6 @@ def includes(corner, title):
     if corner.netlist:
         lines.append(f".include {corner.netlist}")
     lines += [f".include {ROOT / 'circuits' / 'mimvane.spice'}", DRIVER, "Vreg vreg 0 {vreg}"]
-    return lines
-
-
-def code_sources(name, width, code, suffix=""):
-    """Static code bits from the 1.8 V logic, each through 1 kohm."""
-    lines = []
-    for bit in range(width):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"V{name}{bit}{suffix} {name}{bit}{suffix}_drv 0 {level}")
-        lines.append(f"R{name}{bit}{suffix} {name}{bit}{suffix}_drv {name}{bit}{suffix} 1k")
     return lines
 
 

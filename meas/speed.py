@@ -1,12 +1,8 @@
 """Highest clock-path frequency, delays and currents from the speed bench."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from meas.edges import crossings, read_wrdata
+from meas.edges import crossings
 
 # oscillator deck ahead of the sweep, as in benches/speed.py
 OSC_SETTLE_S = 6.5e-9
@@ -245,23 +241,3 @@ def figures(data, f_osc_max_hz, osc_swing_v):
         "i_csl_ma": mean_current(t, data["i(vcsl)"], *window) * 1e3,
     }
     return {name: value for name, value in results.items() if value is not None}
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        f_osc_max = oscillator_frequency(read_wrdata(folder / "osc_top.txt"))
-        swing = oscillator_swing(read_wrdata(folder / "osc_low.txt"))
-        results = figures(read_wrdata(folder / "speed.txt"), f_osc_max, swing)
-    except (ValueError, KeyError) as error:
-        print(f"speed: {error}", file=sys.stderr)
-        return 1
-    if "selpulse_delay_ps" not in results:
-        print("speed: no selpulse fall near 3.2 GHz, selpulse_delay_ps left out", file=sys.stderr)
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

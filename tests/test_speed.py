@@ -314,33 +314,6 @@ def write_wrdata(path, data):
     np.savetxt(path, rows, header=" ".join(names), comments="")
 
 
-def test_main_fails_without_file(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert speed.main() == 1
-
-
-@pytest.mark.parametrize("missing", ["osc_top.txt", "osc_low.txt", "speed.txt"])
-def test_main_needs_every_run(tmp_path, monkeypatch, capsys, missing):
-    files = {"osc_top.txt": oscillator(3.5e9), "osc_low.txt": oscillator(2.5e9, 0.26, 0.26), "speed.txt": sweep()}
-    for name, data in files.items():
-        if name != missing:
-            write_wrdata(tmp_path / name, data)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert speed.main() == 1
-    assert "=" not in capsys.readouterr().out
-
-
-def test_main_prints_the_oscillator_figures(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / "osc_top.txt", oscillator(3.5e9))
-    write_wrdata(tmp_path / "osc_low.txt", oscillator(2.5e9, 0.26, 0.27))
-    write_wrdata(tmp_path / "speed.txt", sweep())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert speed.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["f_osc_max_ghz"]) == pytest.approx(3.5, rel=1e-3)
-    assert float(printed["osc_swing_v"]) == pytest.approx(0.26, rel=0.01)
-
-
 def test_no_pulse_near_the_read_point_leaves_out_only_the_selpulse_delay():
     result = figures(sweep(fail_above_hz=3.15e9, phase_fail_above_hz=3.15e9))
     assert "selpulse_delay_ps" not in result
