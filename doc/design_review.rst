@@ -25,7 +25,7 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
        drive. The samplers use bootstrapped lvt switches, because a plain lvt gate measured 6.9 kohm at slow and
        -40 C.
      - Sampler tracking time constant from the rspd development bench (``benches/rspd.sp``), see
-       `Sampler tau`_. Injection strength: injector development bench. Closed loop at typical with injection
+       `Sampler tracking`_. Injection strength: injector development bench. Closed loop at typical with injection
        on: ``loop`` bench.
    * - R2
      - The binary band and trim searches leave one-sided residuals that the next stage cannot reach, so
@@ -170,7 +170,7 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - The typical loop run took 2087 to 2307 CPU s.
      - costs CI time
      - Injector segments as single devices with ``m``; presets from small decks; CPU printed for every run.
-     - ``loop`` bench ``cpu_*_s`` figures: the settling run takes about 14 to 25 CPU minutes a corner. The
+     - ``loop`` bench ``cpu_*_s`` figures: the settling run took 19 CPU minutes at typical and 14 at slow. The
        two-run form is not built (listed).
    * - T7
      - The loop removed 21 % of its error per cycle while one pulse removes 0.35.
@@ -251,27 +251,29 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
 Results behind the table
 ------------------------
 
+Unless it says otherwise, every figure below comes from the ``make check`` run on a clean clone recorded in the
+README, on the schematics.
+
 Oscillator
-   ``osc`` bench at typical, slow and fast, schematic, with the tank loaded by the real tank buffer and the
-   injector: f_low 2.919, 2.761 and 3.093 GHz, f_high 3.486, 3.318 and 3.662 GHz, smallest overlap 17.5, 8.7 and
-   22.1 MHz, Kvco at vcm 97.5, 77.9 and 96.3 MHz/V. The varactor bias keeps the overlap at slow above the 3 MHz
-   target (R9), but the gain ratio over the hold range falls to 0.60 at slow and 0.67 at fast.
+   ``osc`` bench at typical, slow and fast, with the tank loaded by the real tank buffer and the injector: f_low
+   2.919, 2.761 and 3.093 GHz, f_high 3.486, 3.318 and 3.662 GHz, smallest overlap 17.5, 8.7 and 22.1 MHz, Kvco at
+   vcm 97.5, 77.9 and 96.4 MHz/V (R9). The gain ratio over the hold range falls to 0.60 at slow and 0.67 at fast
+   (T9). The tank's common-mode ripple on VCTRL (49, 27 and 87 mV) shifts the frequency by 4.5, 2.0 and 3.9 MHz
+   against a still VCTRL (T14).
 
 DTC
-   ``dtc`` bench at typical, slow and fast, schematic, with the bias block in the bench: range 301.1, 309.1 and
-   260.0 ps, largest step 6.30, 7.01 and 5.95 ps (R7).
+   ``dtc`` bench at typical, slow and fast, with the bias block in the bench: range 298.5, 356.8 and 244.0 ps,
+   largest step 5.47, 6.41 and 5.41 ps (R7, T4). Both crossings are in ``doc/crossings.md``.
 
 Speed
-   ``speed`` bench, schematic, worst over -40 and 125 C and vreg 1.45 and 1.55 V: 7.4 % at typical, 18.5 % at fast,
-   -12.1 % at slow (ss, 125 C, 1.45 V; -9.8 % at -40 C). R6's case still breaks the design at the slow corner, and
-   the row stands in ``signoff/pending``.
+   ``speed`` bench, worst over -40 and 125 C and vreg 1.45 and 1.55 V: 10.9 % at typical, 12.8 % at fast,
+   -7.6 % at slow (ss, -40 C, 1.45 V; 0.0 % at 125 C, 1.45 V). R6's case still breaks the design at the slow
+   corner (T1), and the row stands in ``signoff/pending``.
 
-Sampler tau
-   ``benches/rspd.sp`` (a development bench, not in CI), schematic, with a 50 ohm source: 35 to 37 ps at typical,
-   50 to 53 ps at slow and 37 to 39 ps at slow and -40 C over vcm +/- 0.32 V. The slow corner misses the 40 ps
-   target, and the figure includes about 15 ps of the source (R1).
+Sampler tracking
+   ``benches/rspd.sp`` (a development bench, not in CI), step-response lag of the switch alone at vcm - 0.32 V,
+   vcm and vcm + 0.32 V: 15.9 to 18.0 ps at typical, 28.6 to 32.7 ps at slow, 16.0 to 18.5 ps at ss, -40 C, behind
+   a network lag common to both samplers of 111 ps at typical and 149 ps at slow (T9, T11).
 
 Loop
-   ``loop`` bench at typical, schematic: lock_error_ps 3.40 over the last ten of 23 measured reference cycles, with
-   injection on and the DTC tracker acting through d_cosim, in 2087 CPU seconds (R11: above the plan's 20 CPU
-   minutes, below the bench's 60-minute limit).
+   ``loop`` bench at typical: see the README for lock_error_ps and the CPU time of each run (R11, T6).

@@ -8,17 +8,20 @@ oscillator is the loop's only integrator. Once per reference cycle a short pulse
 injection's replica pulse with the sine sampled at the oscillator's edge and steps the DTC until the two agree.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and the logic is synthesisable SystemVerilog.
-This release holds the whole loop on transistors at the typical corner with the DTC tracker acting through ngspice's
-d_cosim. The regulator, the rest of the logic, the real-number model, the layout and the datasheet are not built yet;
-`signoff/pending` lists everything that is open.
+`circuits/mimvane.spice` is the IP's top level. Its codes, enables and the comparator's decision are ports until
+the logic sits beside the loop, and VREG is a port until the regulator is built. It also holds three block groups
+(sampling, clock, calibration) that the benches instantiate when they need only part of the loop, so that they
+simulate the same wiring. This release runs the whole loop on transistors at the three corners, with the DTC
+tracker's RTL acting through ngspice's d_cosim, and locks it at typical. The regulator, the rest of the logic, the
+real-number model, the layout and the datasheet are not built yet; `signoff/pending` lists everything that is open.
 
 ```
  REF_IN ──┬──────────────────────────── ref_s (sine at vcm) ──────┬───────────────┐
  (50 ohm) │                                                       │               │
        refbuf ── refclk ─┬─ dtc ── injector ── tank short         rspd (cal)      rspd (pll)
                          │            └── calpulse ──────────────►│               │
-                         │                                   loop_filter      loop_filter
-                         └─ csl: ph, clkh ──► logic (clkh)        │ vct_cal       │ vctrl
+                         │                                   share_cal        share_pll ── loop_filter ── vctrl
+                         └─ csl: ph, clkh ──► logic (clkh)        │               │
                                                       ▲           └── swap ── ota ×2 ── comparator ──► logic
  CLK_OUT ◄── outbuf ◄── tank_buffer ◄── vco + coil ◄──┼──────────────────────────────── vctrl
                             │                         │
@@ -26,64 +29,93 @@ d_cosim. The regulator, the rest of the logic, the real-number model, the layout
                             └─ logic: dtc[5:0] (tracker), band, trim, cmptrim (preset)
 ```
 
+The calibration compares the two samplers' share nodes, ahead of the filter resistors, because VCTRL carries the
+tank's common-mode ripple at twice its frequency through the varactor wells (about 94 mV at typical), which the
+buffers would rectify. Each sampler reaches REF_S through its own 124 ohm and 0.5 pF, so that one sampler letting go
+does not kick the other's held value.
+
 ## Getting started
 
 Two commands do all of the set-up on a machine with the tools below:
 
 ```
-make loop     # the closed loop on transistors at the typical corner; prints its lock figures
+make loop     # the closed loop on transistors at the typical corner; builds the d_cosim image first
 make check    # unit tests, the RTL testbench, then signoff run on every configuration, then signoff/pending
 ```
 
-`make sim BENCH=dtc CORNER=slow` runs one bench at one corner.
+`make sim BENCH=dtc CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench
+at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.md`; it is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on the chip machine, which runs the benches at the
 specification's corners and holds each figure to its row. Only a run whose last line reads `SIGNOFF PASS` is signed
 off. While rows stand in `signoff/pending`, `make check` ends with `SIGNOFF OPEN`. It also needs ngspice 45 with
 XSPICE, Icarus Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT`, all on that machine, and Python 3 with
-numpy, matplotlib and pytest, which `.ci/run` installs.
+numpy, matplotlib and pytest, which `.ci/run` installs. Every parallel count (`signoff run -j`, the loop bench's
+injection-off run beside its settling run) is taken from the machine's core count.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the bench named beside it, run through
-`signoff` at the row's corners: the loop bench in a full `make check` on a clean clone, the osc, dtc and speed
-benches in `signoff sim signoff/mimvane.toml osc dtc speed` on the same sources. Nothing here comes from the model or
-from an extracted layout.
+Every figure below is from the schematic (no block is drawn yet), from a `make check` run of `.ci/run` on a clean
+clone with an empty HOME on eight cores, through `signoff run` at the row's corners. Nothing here comes from the
+model or from an extracted layout. The last line of that run was `SIGNOFF OPEN`: every row that failed is in
+`signoff/pending`.
 
-| Row | Limit | typical | slow | fast | Run |
+| Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest band, bottom of the hold range (GHz) | 3.12 or less | 2.919 | 2.761 | 3.093 | osc bench |
-| Highest band, top of the hold range (GHz) | 3.28 or more | 3.486 | 3.318 | 3.662 | osc bench |
-| Smallest overlap of adjacent bands (MHz) | 0 or more | 17.5 | 8.7 | 22.1 | osc bench |
-| DTC range, code 0 to 63 (ps) | 220 or more | 301.1 | 309.1 | 260.0 | dtc bench |
-| Largest DTC step (ps) | 8 or less | 6.30 | 7.01 | 5.95 | dtc bench |
-| Divider and selection margin above the oscillator's top, worst of -40 and 125 C at vreg 1.45 and 1.55 V (%) | 5 or more | 7.44 | -12.1 | 18.5 | speed bench |
-| Closed loop on transistors, sampling-edge drift over the last ten reference cycles (ps) | 5 or less | 3.40 | not locked | not locked | loop bench |
+| Lowest band, bottom of the hold range (GHz) | 3.12 or less | 2.919 | 2.761 | 3.093 | osc |
+| Highest band, top of the hold range (GHz) | 3.28 or more | 3.486 | 3.318 | 3.662 | osc |
+| Smallest overlap of adjacent bands (MHz) | 0 or more | 17.5 | 8.7 | 22.1 | osc |
+| DTC range, code 0 to 63 (ps) | 220 or more | 298.5 | 356.8 | 244.0 | dtc |
+| Largest DTC step (ps) | 8 or less | 5.47 | 6.41 | 5.41 | dtc |
+| Divider and selection margin above the oscillator's top, worst of -40 and 125 C at VREG 1.45 and 1.55 V (%) | 5 or more | 10.9 | -7.6 (missed) | 12.8 | speed |
+| Forwarded clock's duty-cycle error into 200 fF (%) | 3 or less | 0.93 | 0.18 | 1.15 | output |
+| Forwarded clock's swing as a share of VREG into 200 fF (%) | 90 or more | 105.4 | 96.1 | 106.3 | output |
+| Injection timing error after calibration (ps) | 8 or less | 28.2 (missed) | 26.7 (missed) | 31.3 (missed) | timing |
+| The same, 12 mismatch samples at typical (ps) | 8 or less | 6.0 to 63.7 in 8 samples, 4 gave no figure (missed) | | | timing |
+| Reference spur (dBc) | -40 or less | -44.1 | -30.4 (missed) | -41.7 | spur |
+| Closed loop on transistors, sampling-edge drift over the last ten reference cycles (ps) | 5 or less | 0.45 | lost lock (missed) | presets stop (missed) | loop |
 
-The loop bench at typical presets band 8, trim 23, DTC code 50 and VCTRL 0.797 V from its own short runs, starts the
-sampling edge 47 ps late against the predicted lock point (66 ps against where it settled), and settles with
-injection on while the DTC tracker's RTL runs in Icarus through d_cosim. The run takes 2087 CPU seconds, about 35
-minutes. `doc/plots/lock_transient.png` shows the settling, cycle by cycle. At slow and fast the bench stops in its
-preset runs, and the row `lock_corners` stands in `signoff/pending`.
+The stretch spur row (-45 dBc) is missed at every corner. The duty-cycle monitor, regulator rejection, power,
+jitter, supply-induced jitter, lock time, the model's agreement, the logic and its flow have no bench yet and stand in
+`signoff/pending` with their reasons.
 
-A full `make check` on a clean clone took about 40 minutes on eight cores, most of it the loop bench at typical
-(2307 CPU seconds there). In that run the osc, dtc and speed decks stopped at signoff's deck check, because they did
-not yet take anything from the 1.8 V pin; they were changed and rerun on their own (about 14 minutes, the osc bench
-being the longest), and the whole check was not repeated. The speed bench still takes the oscillator's top frequency
-as a fixed 3.50 GHz; the speed row misses at the slow corner and stands in `signoff/pending`.
+The loop bench at typical presets band 8, trim 25, DTC code 36 and VCTRL 0.772 V from its own short runs of the same
+blocks (every band at trim 16, the gain and trim step in band 8, the sampler's held level against its timing,
+CALPULSE at two DTC codes, and free-running runs that correct VCTRL from the measured frequency). It then delays the
+reference so that the sampling edge starts 50 ps late against the predicted lock point (17.8 ps by the first
+measured edge) and runs 30 reference cycles with injection on, with the DTC tracker's RTL in Icarus through d_cosim. The preset lock point was about 70 ps from where the loop settled, so the
+error first grows to 120 ps before injection and the type-I path pull it in within about ten cycles
+(`doc/plots/lock_transient.png`). Beside it, the same start with injection off runs ten cycles and ends 126 ps from
+the settled edge; both trajectories are written for the model that comes later. CLK_OUT ran at 32.0002 times the
+reference. At slow the loop lost lock from its presets, and at fast the presets stopped because the lock edge needed
+DTC code 64 (`signoff/pending`, row lock_corners).
 
-Every other row of the specification (timing error, spur, regulator rejection, power, jitter, supply-induced jitter,
-lock time, the model's agreement, the logic and its flow) has no bench yet and stands in `signoff/pending` with its
-reason.
+The DTC bank fault (`faults/dtc_bank_msb.patch`, MSB switch on the smallest capacitor) failed dtc_step on its copy in
+the same run, as it must. The crossings of `make crossings` (slow and cold, fast and hot at 1.71 V, and the passives
+at the opposite extreme of the transistors) are recorded in `doc/crossings.md`, misses included.
+
+### CI time
+
+| Figure | Value |
+|---|---|
+| Wall time of `.ci/run` on a clean clone, 8 cores | 43 min 16 s |
+| Total CPU time (user time of `time .ci/run`) | 187 CPU minutes |
+| Loop bench, typical: whole bench, settling run (30 cycles), injection-off run (10 cycles) | 2289, 1152 and 444 CPU s |
+| Loop bench, slow: whole bench, settling run (25 cycles) | 1817 and 827 CPU s |
+| Loop bench, fast: presets until they stopped | 1378 CPU s |
+
+The total stays under the 200 CPU minutes that let CI finish within its 120-minute limit on a machine with two
+cores. No single ngspice run took more than 20 CPU minutes.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit per block |
-| benches/ | ngspice decks of the signoff benches, development benches, and the loop bench's script |
+| circuits/ | one subcircuit per block, and the top level `mimvane.spice` with its block groups |
+| benches/ | ngspice decks and scripts of the signoff benches, development benches, and the crossings configuration |
 | meas/ | measurements that turn waveforms into figures, each with tests in tests/ |
 | rtl/ | the DTC tracker and its d_cosim wrapper |
-| scripts/ | the d_cosim build and the RTL test |
+| scripts/ | the d_cosim build, the RTL test and the crossings runner |
+| faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table, design notes and plots |
+| doc/ | the design review table, design notes, the crossings record and plots |
