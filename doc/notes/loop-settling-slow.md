@@ -15,3 +15,16 @@ Two things slow the loop down at slow. VCTRL ended 53 mV above its preset (0.882
 The settling run is now 32 reference cycles at slow and fast, and stays 25 at typical. At the measured 31.5 CPU s per cycle at slow that is about 17 CPU minutes, within the 30 minutes allowed for one run. The better fix is a preset DTC code that puts the pulse on the sampling lock point, which needs the calibration pulse's corner drift fixed.
 
 With the sampler, DTC, clock selection and divider changed since, the 32-cycle run at slow did not lock at all (settling CPU 871 s). share_pll fell from 0.795 to 0.651 V in the first cycles, no sampling edge fell between 37.5 and 68.7 ns, and VCTRL wandered between 0.49 and 0.79 V, below the window, so the bench stopped with "the sampling edge is not once per reference cycle". This looks like the start-up dip of "VCTRL dips at the start of the settling run", larger at slow.
+
+## Runs at slow and fast so far
+
+| Run | Slow | Fast |
+|---|---|---|
+| 25 cycles, blocks before the sampler, DTC and clock-path changes (loop bench, development run) | 6.89 ps, but CLK_OUT at 29.39 times the reference | not run |
+| 32 cycles, changed blocks (loop bench, development run) | lost lock | 21.84 ps |
+| 25 cycles, blocks of this release (loop bench in `make check` on a clean clone) | lost lock, CLK_OUT at 27.54 times the reference, 283 ps of drift | presets stop: the lock edge needs DTC code 64 |
+
+All are schematic runs at a 100 MHz reference. None of them changed the cause: at slow and fast the preset lock
+point and the injection's timing (CALPULSE against the sampling edge) sit tens of picoseconds apart, so injection
+and the type-I path pull the edge to different places, and the start dip on share_pll adds to it. The row stays
+open until the CALPULSE replica follows the real chain over the corners.
