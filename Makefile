@@ -8,11 +8,15 @@ PYTHON ?= python3
 
 export TMPDIR ?= /tmp
 
-.PHONY: loop smoke sim crossings test test-python test-rtl check signoff pending cosim clean
+.PHONY: deps loop smoke sim crossings test test-python test-rtl check signoff pending cosim clean
+
+# Python packages the measurements, tests and plots import
+deps:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy matplotlib
 
 # closed loop on transistors at one corner, with the tracker's d_cosim image built first
 LOOP_OUT ?= build/loop/$(CORNER)
-loop: cosim
+loop: deps cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT)
 	$(PYTHON) doc/plots/lock_transient.py $(LOOP_OUT)/spec/loop/$(CORNER)/phase_error.csv doc/plots/lock_transient.png \
 		"loop bench, $(CORNER) corner, schematic"
@@ -33,7 +37,7 @@ smoke: cosim
 	mkdir -p build/work/rtl
 	cd build/work/rtl && ngspice -b ../../../benches/cosim_smoke.sp
 
-test: test-python test-rtl
+test: deps test-python test-rtl
 
 test-python:
 	$(PYTHON) -m pytest -q tests

@@ -39,7 +39,7 @@ does not kick the other's held value.
 Two commands do all of the set-up on a machine with the tools below:
 
 ```
-make loop     # the closed loop on transistors at the typical corner; builds the d_cosim image first
+make loop     # the closed loop on transistors at the typical corner; installs what it imports and builds the d_cosim image first
 make check    # unit tests, the RTL testbench, then signoff run on every configuration, then signoff/pending
 ```
 
