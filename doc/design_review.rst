@@ -152,7 +152,7 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - Replica rebuilt from a mirror-paced stage, split-gate stages, copies of the tank buffer's stages and the
        selection's NAND and inverter, with the sampler's load.
      - Injector development bench and the ``timing`` bench (``replica_ps``). Still open: -11.1 to +5.8 ps at the
-       corners in the injector bench, 23 to 40 ps in the timing bench, +130 ps at ss, -40 C (listed).
+       corners in the injector bench, 15 to 29 ps in the timing bench (replica_ps at 3.12 and 3.28 GHz), +130 ps at ss, -40 C (listed).
    * - T4
      - The DTC's step reached 11.4 ps at ss, -40 C and its range fell to 125 ps at ff, 125 C, 1.71 V.
      - misses dtc_step, dtc_range
