@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 export TMPDIR ?= /tmp
 
-.PHONY: deps loop smoke sim crossings test test-python test-rtl check signoff pending cosim clean
+.PHONY: deps loop smoke sim crossings test test-python test-rtl synth check signoff pending cosim clean
 
 # Python packages the measurements, tests and plots import
 deps:
@@ -44,6 +44,12 @@ test-python:
 
 test-rtl:
 	bash scripts/test_rtl.sh
+
+# generic synthesis of the logic: no latches, and the cell count
+LOGIC_SOURCES = rtl/mimvane_logic.sv rtl/calibration_sequencer.sv rtl/frequency_counter.sv \
+	rtl/reference_watchdog.sv rtl/reset_synchroniser.sv rtl/dtc_tracker.sv
+synth:
+	yosys -p "read_slang $(LOGIC_SOURCES); synth -top mimvane_logic; check -assert; stat"
 
 signoff: cosim
 	signoff run $(CONFIG) -j $(JOBS)

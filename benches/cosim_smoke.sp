@@ -26,12 +26,13 @@ Vp1 p1_a 0 0
 Vp0 p0_a 0 0
 
 * sampled control voltages and comparator offset
-* 0 to 2 us: injection early by 2 mV, no offset
-* 2 to 3 us: early by 2 mV, 5 mV offset, which the chopping must cancel
-* 3 to 5 us: late by 8 mV, 5 mV offset
+* 0 to 512 us: injection early by 2 mV, no offset
+* 512 to 768 us: early by 2 mV, 5 mV offset, which the chopping must cancel
+* 768 to 1280 us: late by 8 mV, 5 mV offset
+* The tracker steps once per 4096 decisions (82 us), so each phase spans six steps.
 Vpll vct_pll 0 0.75
-Vcal vct_cal 0 pwl(0 0.748 2u 0.748 3u 0.748 3.001u 0.758)
-Vos vos 0 pwl(0 0 2u 0 2.001u 5m)
+Vcal vct_cal 0 pwl(0 0.748 768u 0.748 768.001u 0.758)
+Vos vos 0 pwl(0 0 512u 0 512.001u 5m)
 
 * swap crossbar, sw low passes vct_pll to inp
 Binp inp 0 v = v(sw_a) > {vreg/2} ? v(vct_cal) : v(vct_pll)
@@ -61,13 +62,14 @@ Bcode code 0 v = (32*v(d5_a) + 16*v(d4_a) + 8*v(d3_a) + 4*v(d2_a) + 2*v(d1_a) + 
 
 .control
 set num_threads=1
-tran 20n 5u 0 20p
+save v(code) v(sw_a)
+tran 20n 1280u 0 2n
 
 * code in each phase, the first step and the decision count behind it
 meas tran code_start find v(code) at=60n
-meas tran code_early find v(code) at=2u
-meas tran code_offset find v(code) at=3u
-meas tran code_late find v(code) at=5u
+meas tran code_early find v(code) at=512u
+meas tran code_offset find v(code) at=768u
+meas tran code_late find v(code) at=1280u
 meas tran first_step when v(code)=32.5 rise=1
 meas tran preset_load when v(code)=16 rise=1
 
@@ -90,7 +92,7 @@ echo "preset_load_ps = $&preset_load_ps"
 * The linearized grid is the tran step (20 ns from zero). Sampling starts
 * at 60 ns, because d_cosim drives every output low until the preset loads.
 let verdict = 0
-let verdict = steps_up eq 6 and steps_offset eq 0 and steps_down eq 6 and first_step_decisions eq 16
+let verdict = steps_up eq 6 and steps_offset eq 0 and steps_down eq 6 and first_step_decisions eq 4096
 linearize v(code) v(sw_a)
 let samples = length(v(code))
 let moved = abs(v(code)[4,samples-1] - v(code)[3,samples-2]) gt 0.5

@@ -1,10 +1,15 @@
-"""Closed loop at one corner: presets from short block runs, then a phase step on the whole transistor loop."""
+"""Closed loop at one corner: presets from the block characterisation, then a phase step on the whole transistor loop.
+
+With --model the script is the model bench: it stops after the characterisation, writes the model's parameters
+and runs the model.
+"""
 
 import argparse
 import csv
+import importlib
 import os
 import re
-import subprocess
+import resource
 import sys
 from pathlib import Path
 
@@ -14,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.registers import code_sources  # noqa: E402
+from meas.characterise import scale_tuning, shift_bands, step_error  # noqa: E402
 from meas.edges import crossings, read_wrdata  # noqa: E402
 from meas.loop import (  # noqa: E402
     clock_ratio,
@@ -26,19 +32,36 @@ from meas.loop import (  # noqa: E402
     toggles,
     tone_amplitude,
 )
-from meas.presets import check_control, fit_sampler, lock_voltage, pick_band, sampling_time  # noqa: E402
+from meas.presets import check_control, sampling_time  # noqa: E402
+from model.characterise import (  # noqa: E402
+    CALIBRATION_CODES,
+    DIVIDE,
+    HOLD_V,
+    MID_TRIM,
+    REFERENCE_HZ,
+    REFERENCE_VPP,
+    SOURCE_OHMS,
+    TOP_WIRES_FF,
+    Corner,
+    Simulation,
+    characterise,
+    check_inputs,
+    code_steps,
+    control,
+    preamble,
+    print_parameters,
+    report_cpu,
+    run,
+    write_parameters,
+)
 
 DECK = ROOT / "benches" / "loop.sp"
-TOP = ROOT / "circuits" / "mimvane.spice"
 CARD = ROOT / "build" / "cosim" / "dtc_tracker_cosim.spice"
 PRESET_FILE = "loop_presets.spice"
+PARAMETER_FILE = "model_parameters.txt"
+SUPPLY_PATHS = ("refclk", "dtc", "injector", "select", "outbuf")
 
-REFERENCE_HZ = 100e6
-DIVIDE = 32
-REFERENCE_VPP = 1.0
-SOURCE_OHMS = 50
 STEP_S = 50e-12
-HOLD_V = 0.32
 # Free-running runs: six cycles when the DTC code steps halfway, four otherwise
 PRERUN_CYCLES = 6
 FREE_RUN_CYCLES = 4
@@ -52,53 +75,17 @@ HOLD_CYCLES = 4
 # The hold lets go this long before a reference crossing, while the DTC's output is low, because enabling the
 # injector while its trigger is high fires a pulse at once
 RELEASE_LEAD_S = 2e-9
-MAX_STEP_S = 6e-12
-OSCILLATOR_NS = 9
-BANDS = range(16)
-MID_TRIM = 16
 PRESET_ATTEMPTS = 4
 # A free-running run this close to the target takes VCTRL at most 24 mV from the measured point to the lock point
 FREQUENCY_TOLERANCE_HZ = 2.0e6
-SAMPLER_OFFSETS = (-300e-12, 0.0, 300e-12)
-SAMPLER_FIRST_CYCLE = 1
-SAMPLER_CYCLES = 10
-CALIBRATION_CODES = (0, 48)
 DTC_MARGIN = 8
 MID_CODE = 32
 RATIO_TOLERANCE = 0.01
 RIPPLE_WINDOW_S = 6e-9
 
-# Wire loads of the top level's own nets, as in circuits/mimvane.spice, for the preset decks that build part of it
-TOP_WIRES_FF = {"refclk": 20, "refd": 20, "selpulse": 20, "calpulse": 20, "ph": 20, "clkh": 20, "nbias": 20, "vcm": 20}
-CK_WIRE_FF = 30
 
-
-class Corner:
-    def __init__(self):
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop")).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREG", "SIGNOFF_VDD") if name not in os.environ]
-        if missing:
-            sys.exit(f"loop: {', '.join(missing)} not set; run the bench through signoff")
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        self.vreg = float(os.environ["SIGNOFF_VREG"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-
-
-def check_inputs(corner):
-    """Stop before the first simulation if anything a deck includes is missing."""
-    needed = [
-        (corner.header, "the corner's header"),
-        (corner.netlist, "the cells' netlist"),
-        (TOP, "the top level"),
-        (DECK, "the loop deck"),
-        (CARD, "the d_cosim model card (run scripts/cosim.sh)"),
-    ]
-    for path, what in needed:
-        if not path.is_file():
-            sys.exit(f"loop: {what} {path} is missing")
-
+def check_cosim(corner):
+    check_inputs(corner, [(DECK, "the loop deck"), (CARD, "the d_cosim model card (run scripts/cosim.sh)")])
     # ngspice hangs without a time limit when the card names a missing image
     text = CARD.read_text()
     image = re.search(r'sim_args=\["([^"]+)"\]', text) or re.search(r'simulation="(/[^"]+)"', text)
@@ -106,162 +93,6 @@ def check_inputs(corner):
         sys.exit(f"loop: {CARD} names no image; run scripts/cosim.sh")
     if not Path(image.group(1)).is_file():
         sys.exit(f"loop: the d_cosim image {image.group(1)} is missing; run scripts/cosim.sh")
-
-
-def preamble(corner, title):
-    return [title, f".include {corner.header}", f".include {corner.netlist}", f".include {TOP}"]
-
-
-def code_steps(name, width, codes, hold_s):
-    """Code bits that walk through codes, each held for hold_s, through 1 kohm."""
-    lines = []
-    for bit in range(width):
-        points = []
-        for index, code in enumerate(codes):
-            level = "{vdd}" if code >> bit & 1 else "0"
-            start = index * hold_s
-            points.append(f"{start + (50e-12 if index else 0):.4e} {level}")
-            points.append(f"{start + hold_s:.4e} {level}")
-        lines.append(f"V{name}{bit} {name}{bit}_drv 0 pwl({' '.join(points)})")
-        lines.append(f"R{name}{bit} {name}{bit}_drv {name}{bit} 1k")
-    return lines
-
-
-def control(saved, stop_s, data):
-    return [
-        ".control",
-        "set num_threads=1",
-        "option method=trap",
-        # If Newton, gmin and source stepping all fail, the operating point comes from a short transient. The
-        # default (10 us in 100 ns steps) ran for over 15 CPU minutes on a free-running deck at fast.
-        "optran 1 1 1 1n 20n 0",
-        f"save {' '.join(saved)}",
-        f"tran 1p {stop_s:.9e} 0 {MAX_STEP_S:.1e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {' '.join(saved)}",
-        ".endc",
-        ".end",
-    ]
-
-
-class Simulation:
-    """One ngspice process, started at once and waited for later, so that two can run side by side."""
-
-    def __init__(self, deck, folder):
-        self.deck = Path(deck)
-        self.folder = Path(folder)
-        self.log = self.folder / f"{self.deck.stem}.log"
-        self.handle = open(self.log, "w")
-        self.process = subprocess.Popen(["ngspice", "-b", str(self.deck)], cwd=self.folder, stdout=self.handle,
-                                        stderr=subprocess.STDOUT, text=True)
-
-    def wait(self):
-        """CPU seconds of this process alone; exits on any simulation failure."""
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.handle.close()
-        text = self.log.read_text()
-        failed = self.process.returncode != 0 or any(
-            word in text for word in ("Error", "error:", "aborted", "Timestep too small", "Unable to open"))
-        if failed:
-            sys.exit(f"loop: ngspice failed on {self.deck} (see {self.log})")
-        return usage.ru_utime + usage.ru_stime
-
-
-def run(deck):
-    return Simulation(deck, deck.parent).wait()
-
-
-def report_cpu(name, seconds):
-    print(f"cpu_{name}_s = {seconds:.1f}")
-    return seconds
-
-
-def oscillator_points(corner, points, name):
-    """Frequency of each (band, trim, vctrl offset from vcm) point, every point an oscillator of its own.
-
-    Each copy carries the tank buffer, the injector (held off) and the ck wire, the loads the tank sees in the IP.
-    """
-    lines = preamble(corner, f"mimvane loop {name}")
-    lines += ["Vreg vreg 0 {vreg}", "xbias vcm nbias pbias vreg 0 bias"]
-    saved = []
-    for index, (band, trim, offset) in enumerate(points):
-        suffix = f"_{index}"
-        p, n = f"tp{suffix}", f"tn{suffix}"
-        bits = " ".join([f"band{bit}{suffix}" for bit in range(4)] + [f"trim{bit}{suffix}" for bit in range(5)])
-        lines += [
-            f"xcoil{suffix} {p} {n} vreg 0 coil",
-            f"xvco{suffix} {p} {n} vctrl{suffix} {bits} vcm nbias vreg 0 vco",
-            f"xtank{suffix} {p} {n} ck{suffix} ckb{suffix} vreg 0 tank_buffer",
-            f"Cck{suffix} ck{suffix} 0 {CK_WIRE_FF}f",
-            f"xinj{suffix} 0 0 {p} {n} cal{suffix} vreg 0 injector",
-            f"Bvctrl{suffix} vctrl{suffix}_drv 0 V = v(vcm) + {offset:.4f}",
-            f"Rvctrl{suffix} vctrl{suffix}_drv vctrl{suffix} 10k",
-            f"Ikick{suffix} {p} {n} pulse(0 1m 0 10p 10p 50p 1)",
-            *code_sources("band", 4, band, suffix),
-            *code_sources("trim", 5, trim, suffix),
-        ]
-        saved += [f"v({p})", f"v({n})"]
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines + control(saved, OSCILLATOR_NS * 1e-9, f"{name}.txt")) + "\n")
-    cpu = run(deck)
-
-    wave = read_wrdata(corner.folder / f"{name}.txt")
-    t = wave["time"]
-    found = {}
-    for index, point in enumerate(points):
-        difference = wave[f"v(tp_{index})"] - wave[f"v(tn_{index})"]
-        edges = crossings(t, difference, 0.0, "rise", hysteresis=0.1)
-        edges = edges[edges > OSCILLATOR_NS * 1e-9 / 2]
-        if len(edges) < 10:
-            sys.exit(f"loop: oscillator point {point} shows {len(edges)} cycles")
-        found[point] = 1 / float(np.median(np.diff(edges)))
-    return found, cpu
-
-
-def sampler_points(corner, offsets, reference_hz):
-    """Value a sampler holds when selpulse falls at a known time after the sampled sine's rising crossing.
-
-    Each point has its own reference buffer loaded by two samplers, as in the loop, because the samplers' mean current
-    sets ref_s's mean.
-    """
-    lines = preamble(corner, "mimvane loop sampler points")
-    lines += [
-        "Vreg vreg 0 {vreg}",
-        "xbias vcm nbias pbias vreg 0 bias",
-        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} 0 0 0)",
-        f"Vph ph_drv 0 pulse(0 {{vreg}} {0.5 / reference_hz:.9e} 40p 40p {1 / reference_hz - 40e-12:.9e} {2 / reference_hz:.9e})",
-        "Rph ph_drv ph 1k",
-    ]
-    saved = ["v(ref_src)"]
-    for index, offset in enumerate(offsets):
-        start = offset + SAMPLER_FIRST_CYCLE / reference_hz - 160e-12
-        lines += [
-            f"Rref{index} ref_src ref_in{index} {SOURCE_OHMS}",
-            f"xsampling{index} ref_in{index} ref_s{index} refclk{index} sel{index} sel{index} ph share{index} held{index}"
-            f" sharepair{index} heldpair{index} vcm vreg 0 mimvane_sampling",
-            f"Cwire_refclk{index} refclk{index} 0 {TOP_WIRES_FF['refclk'] + 15}f",
-            f"Vsel{index} sel{index}_drv 0 pulse(0 {{vreg}} {start:.9e} 40p 40p 100p {1 / reference_hz:.9e})",
-            f"Rsel{index} sel{index}_drv sel{index} 200",
-        ]
-        saved += [f"v(sel{index})", f"v(held{index})"]
-    deck = corner.folder / "sampler.sp"
-    deck.write_text("\n".join(lines + control(saved, SAMPLER_CYCLES / reference_hz, "sampler.txt")) + "\n")
-    cpu = run(deck)
-
-    wave = read_wrdata(corner.folder / "sampler.txt")
-    t = wave["time"]
-    period = 1 / reference_hz
-    source = crossings(t, wave["v(ref_src)"], 0.0, "rise")
-    times, held = [], []
-    for index in range(len(offsets)):
-        falls = crossings(t, wave[f"v(sel{index})"], corner.vreg / 2, "fall")
-        # the last three cycles, once ref_s's mean has settled
-        falls = inside_span(falls[falls > t[-1] - 3 * period], source)
-        times.append(float(np.median(sampling_errors(falls, source))))
-        held.append(cycle_mean(t, wave[f"v(held{index})"], t[-1] - period, t[-1]))
-    return fit_sampler(times, held, reference_hz), cpu
 
 
 def prerun(corner, presets, reference_hz, name, dtc_codes=None):
@@ -308,6 +139,28 @@ def prerun(corner, presets, reference_hz, name, dtc_codes=None):
     measured = DIVIDE / float(np.median(np.diff(select)))
     vcm = cycle_mean(t, wave["v(vcm)"], t[-1] - 1 / reference_hz, t[-1])
     return wave, select, measured, vcm, cpu
+
+
+def calpulse_slope(wave, reference_hz, vreg):
+    """CALPULSE at the first calibration code, after the reference's crossing, and its step per code."""
+    period = 1 / reference_hz
+    t = wave["time"]
+    stop = t[-1]
+    source_rise = crossings(t, wave["v(ref_src)"], 0.0, "rise")
+    # Only pulses within the reference's span count. At fast, CALPULSE comes before the crossing it belongs to, so
+    # the run's last pulse falls after the last crossing.
+    calpulse = inside_span(crossings(t, wave["v(calpulse)"], vreg / 2, "fall"), source_rise)
+    # the last pulse of each half, well after the code change
+    first = calpulse[(calpulse > period) & (calpulse < stop / 2)][-1:]
+    second = calpulse[calpulse > stop / 2 + period / 2][-1:]
+    if len(first) < 1 or len(second) < 1:
+        sys.exit(f"loop: calpulse missing at DTC code {CALIBRATION_CODES[0] if len(first) < 1 else CALIBRATION_CODES[1]}")
+    low = float(sampling_errors(first, source_rise)[0])
+    high = float(sampling_errors(second, source_rise)[0])
+    step = (high - low) / (CALIBRATION_CODES[1] - CALIBRATION_CODES[0])
+    if step <= 0:
+        sys.exit(f"loop: calpulse does not move later with the DTC code ({step * 1e12:.2f} ps per code)")
+    return low, step
 
 
 def release_time(delay_s, reference_hz):
@@ -358,70 +211,41 @@ def write_trajectory(path, select, errors, settled):
             writer.writerow([index, f"{time * 1e9:.4f}", f"{(error - settled) * 1e12:.4f}"])
 
 
-def find_presets(corner, reference_hz):
-    """Band, trim, DTC code and VCTRL for lock at reference_hz, the sampling edge's lock time and the CPU used."""
-    period = 1 / reference_hz
+def find_presets(corner, reference_hz, parameters, details):
+    """Band, trim, DTC code and VCTRL for lock at reference_hz, the sampling edge's lock time and the CPU used.
+
+    The bands, gain, trim step, sampler and CALPULSE come from the characterisation; free-running runs of the loop
+    then pin the frequency.
+    """
     target_hz = DIVIDE * reference_hz
     cpu = 0.0
+    bands = {band: parameters[f"band_hz_{band}"] for band in range(16)}
+    measured_band = details["band"]
+    sampler = details["sampler"]
+    vcm = parameters["vcm_v"]
+    low = parameters["calpulse_code0_s"] + CALIBRATION_CODES[0] * parameters["dtc_step_s"]
+    step = parameters["dtc_step_s"]
 
-    # Every band at mid trim, then gain and trim step on the chosen one
-    table, used = oscillator_points(corner, [(band, MID_TRIM, 0.0) for band in BANDS], "bands")
-    cpu += report_cpu("bands", used)
-    bands = {band: table[(band, MID_TRIM, 0.0)] for band in BANDS}
-    band = pick_band(bands, target_hz)
-    print(f"band = {band}")
-    print(f"band_frequency_ghz = {bands[band] / 1e9:.4f}")
-    points = [(band, MID_TRIM, -HOLD_V), (band, MID_TRIM, HOLD_V), (band, 0, 0.0), (band, 31, 0.0)]
-    table, used = oscillator_points(corner, points, "gain")
-    cpu += report_cpu("gain", used)
-    curve = [(-HOLD_V, table[points[0]]), (0.0, bands[band]), (HOLD_V, table[points[1]])]
-    trim_step = (table[points[3]] - table[points[2]]) / 31
-    gain = (curve[2][1] - curve[0][1]) / (2 * HOLD_V)
-    print(f"kvco_mhz_v = {gain / 1e6:.2f}")
-    print(f"trim_step_mhz = {trim_step / 1e6:.3f}")
+    def gain(band):
+        return scale_tuning(parameters["kvco_hz_v"], bands[measured_band], bands[band])
 
-    # Sampler: held level against selpulse's fall
-    sampler, used = sampler_points(corner, SAMPLER_OFFSETS, reference_hz)
-    cpu += report_cpu("sampler", used)
-    print(f"sampler_level_v = {sampler[0]:.4f}")
-    print(f"sampler_amplitude_v = {sampler[1]:.4f}")
-    print(f"sampler_zero_ps = {sampling_time(sampler[0], sampler, reference_hz) * 1e12:.1f}")
+    def trim_step(band):
+        return scale_tuning(parameters["trim_step_hz"], bands[measured_band], bands[band])
 
-    # Free-running run at mid trim: frequency at a first guess, calpulse against the DTC code
-    presets = {"band": band, "trim": MID_TRIM, "dtc": 32, "cmptrim": 8}
-    # A first guess outside the window is pulled in, and the trim search below brings the band to the target.
-    offset = min(HOLD_V, max(-HOLD_V, lock_voltage(curve, target_hz)))
-    presets["vctrl"] = corner.vreg / 2 + offset
-    wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, "prerun_dtc", dtc_codes=list(CALIBRATION_CODES))
-    cpu += report_cpu("prerun_dtc", used)
-    t = wave["time"]
-    stop = t[-1]
-    source_rise = crossings(t, wave["v(ref_src)"], 0.0, "rise")
-    # Only pulses within the reference's span count. At fast, CALPULSE comes before the crossing it belongs to, so
-    # the run's last pulse falls after the last crossing.
-    calpulse = inside_span(crossings(t, wave["v(calpulse)"], corner.vreg / 2, "fall"), source_rise)
-    # the last pulse of each half, well after the code change
-    first = calpulse[(calpulse > period) & (calpulse < stop / 2)][-1:]
-    second = calpulse[calpulse > stop / 2 + period / 2][-1:]
-    if len(first) < 1 or len(second) < 1:
-        sys.exit(f"loop: calpulse missing at DTC code {CALIBRATION_CODES[0] if len(first) < 1 else CALIBRATION_CODES[1]}")
-    low = float(sampling_errors(first, source_rise)[0])
-    high = float(sampling_errors(second, source_rise)[0])
-    step = (high - low) / (CALIBRATION_CODES[1] - CALIBRATION_CODES[0])
-    if step <= 0:
-        sys.exit(f"loop: calpulse does not move later with the DTC code ({step * 1e12:.2f} ps per code)")
-    print(f"calpulse_code{CALIBRATION_CODES[0]}_ps = {low * 1e12:.1f}")
-    print(f"calpulse_step_ps = {step * 1e12:.2f}")
-    print(f"prerun_frequency_ghz = {measured / 1e9:.5f}")
+    # First guess on the measured band at mid trim, from the characterised curve
+    offset = min(HOLD_V, max(-HOLD_V, (target_hz - bands[measured_band]) / gain(measured_band)))
+    presets = {"band": measured_band, "trim": MID_TRIM, "dtc": MID_CODE, "cmptrim": 8, "vctrl": vcm + offset}
+    predicted = bands[measured_band] + gain(measured_band) * offset + parameters["kvco_quadratic_hz_v2"] * offset ** 2
 
     def lock_point(band, trim, vctrl, found_hz):
         """Control voltage for the target at this band and trim, and where selpulse then falls after ref_s's crossing.
 
-        Other bands are taken to keep their spacing at mid trim, and to share the gain and trim step of the band
+        Other bands keep their fitted spacing at mid trim, and their gain and trim step scale with f^3 from the band
         that was measured.
         """
-        shift = bands[band] - bands[presets["band"]] + (trim - presets["trim"]) * trim_step
-        wanted = vctrl + (target_hz - found_hz - shift) / gain
+        shift = bands[band] - bands[presets["band"]] + (trim - MID_TRIM) * trim_step(band) \
+            - (presets["trim"] - MID_TRIM) * trim_step(presets["band"])
+        wanted = vctrl + (target_hz - found_hz - shift) / gain(band)
         return wanted, sampling_time(wanted, sampler, reference_hz)
 
     def code_for(edge):
@@ -430,8 +254,7 @@ def find_presets(corner, reference_hz):
     def choose(found_hz):
         """Band and trim whose lock puts VCTRL inside its window and the DTC code nearest mid-code.
 
-        The nearest band comes first, because other bands are only predicted. The assembled loop runs some 20 MHz
-        below the oscillator copies of the band run, so the band is chosen again here from a measured frequency.
+        The band nearest the measured one comes first, because other bands are only predicted.
         """
         candidates = []
         for band in bands:
@@ -441,7 +264,7 @@ def find_presets(corner, reference_hz):
                     continue
                 code = code_for(edge)
                 if DTC_MARGIN <= code <= 63 - DTC_MARGIN:
-                    rank = (abs(band - presets["band"]), abs(code - MID_CODE), abs(trim - MID_TRIM))
+                    rank = (abs(band - measured_band), abs(code - MID_CODE), abs(trim - MID_TRIM))
                     candidates.append((rank, band, trim, vctrl, code))
         if not candidates:
             sys.exit(f"loop: no band and trim put the injection within DTC codes {DTC_MARGIN} to {63 - DTC_MARGIN}"
@@ -450,14 +273,25 @@ def find_presets(corner, reference_hz):
 
     # Free-running runs at the chosen codes. A 2 MHz error moves the locked sampling edge by about 30 DTC codes
     # through VCTRL, so trim and code are chosen again from every measured frequency, a bounded number of times.
-    presets["band"], presets["trim"], presets["vctrl"], presets["dtc"] = choose(measured)
+    presets["band"], presets["trim"], presets["vctrl"], presets["dtc"] = choose(predicted)
     print(f"band_chosen = {presets['band']}")
     print(f"trim = {presets['trim']}")
+    calibration = None
     for attempt in range(PRESET_ATTEMPTS):
         check_control(presets["vctrl"], vcm, HOLD_V)
-        wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, f"prerun{attempt}")
-        cpu += report_cpu(f"prerun{attempt}", used)
-        print(f"prerun{attempt}_frequency_ghz = {measured / 1e9:.5f}")
+        if calibration is None:
+            # The first run also steps the DTC, for CALPULSE in the assembled loop
+            name = "prerun_dtc"
+            wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, name, list(CALIBRATION_CODES))
+            calibration = calpulse_slope(wave, reference_hz, corner.vreg)
+            low, step = calibration
+            print(f"calpulse_code0_ps = {low * 1e12:.1f}")
+            print(f"calpulse_step_ps = {step * 1e12:.2f}")
+        else:
+            name = f"prerun{attempt}"
+            wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, name)
+        cpu += report_cpu(name, used)
+        print(f"{name}_frequency_ghz = {measured / 1e9:.5f}")
         vctrl, edge = lock_point(presets["band"], presets["trim"], presets["vctrl"], measured)
         code = None if edge is None else code_for(edge)
         settled = abs(measured - target_hz) < FREQUENCY_TOLERANCE_HZ
@@ -479,19 +313,134 @@ def find_presets(corner, reference_hz):
     return presets, edge, select[-1], cpu
 
 
+def align_bands(parameters, presets, target_hz):
+    """The parameters with every band moved by one capacitance, so that the model runs at the target at the presets.
+
+    The free-running runs of the assembled loop pin the preset VCTRL to the target, and the assembled loop runs some
+    10 MHz below the clock group's copy at typical, so the step comparison starts the model from the same lock.
+    """
+    offset = presets["vctrl"] - parameters["vcm_v"]
+    band = presets["band"]
+    model_hz = (parameters[f"band_hz_{band}"] + parameters["trim_step_hz"] * (presets["trim"] - MID_TRIM)
+                + parameters["kvco_hz_v"] * offset + parameters["kvco_quadratic_hz_v2"] * offset ** 2)
+    bands = {code: parameters[f"band_hz_{code}"] for code in range(16)}
+    moved = shift_bands(bands, band, bands[band] + target_hz - model_hz)
+    return {**parameters, **{f"band_hz_{code}": moved[code] for code in range(16)}}
+
+
+def children_cpu():
+    """CPU seconds of every process this bench has started and reaped (ngspice, Icarus)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def load(name):
+    """A model module, or a clear stop when it is not there yet."""
+    try:
+        return importlib.import_module(name)
+    except ImportError as error:
+        sys.exit(f"{name} cannot be loaded ({error}); the model's figures are not measured")
+
+
+def model_bench(corner, parameters, details, extra_path):
+    """Supply sensitivities, the parameter file, then the model's figures; any stage that fails stops the bench
+    after the others have printed what they could."""
+    failures = []
+
+    def stage(what, action):
+        try:
+            return action()
+        except SystemExit as error:
+            failures.append(f"{what}: {error}")
+        except Exception as error:  # a failed model run of any kind leaves its figure unmeasured
+            failures.append(f"{what}: {type(error).__name__}: {error}")
+        return None
+
+    found = stage("supply sensitivities", lambda: load("model.supply").characterise(corner, corner.folder / "supply"))
+    for name, value in sorted((found or {}).items()):
+        if name.startswith("supply_") or name == "pushing_hz_v":
+            parameters[name] = float(value)
+        if isinstance(value, (int, float)):
+            print(f"{name} = {float(value):.6g}")
+    command = "python3 benches/loop.py --model" + (f" --write-parameters {extra_path}" if extra_path else "")
+    first = f"Generated by `{command}` at the {corner.name} corner through signoff sim; do not edit"
+    path = write_parameters(corner.folder / PARAMETER_FILE, parameters, first, corner)
+    if extra_path:
+        write_parameters(ROOT / extra_path, parameters, first, corner)
+
+    noise = stage("jitter budget", lambda: load("model.budget").estimate(corner, corner.folder / "budget", dict(parameters)))
+    if noise is not None:
+        print(f"jitter_rms_ps = {float(noise['jitter_rms_ps']):.4f}")
+    if found is None:
+        sys.exit("model: " + "; ".join(failures) + "; the model needs the supply terms, so it was not run")
+    lock = stage("lock time", lambda: load("model.run").lock_time_us(str(path), str(corner.folder / "lock_time")))
+    if lock is not None:
+        worst, runs = lock
+        for run_figures in runs:
+            print(f"# lock {run_figures[0] / 1e6:.1f} MHz, {run_figures[1]:.1f} Vpp, {run_figures[2]:+d} sigma:"
+                  f" {run_figures[3]:.3f} us")
+        print(f"lock_time_us = {float(worst):.3f}")
+    ripple = stage("supply jitter", lambda: load("model.run").supply_jitter_pp_ps(str(path), str(corner.folder / "supply_jitter")))
+    if ripple is not None:
+        worst, per_frequency = ripple
+        for hz, value in sorted(per_frequency.items()):
+            print(f"supply_jitter_{hz / 1e6:.0f}mhz_pp_ps = {value:.4f}")
+        print(f"supply_jitter_pp_ps = {float(worst):.4f}")
+    print(f"cpu_bench_s = {children_cpu():.1f}")
+    if failures:
+        sys.exit("model: " + "; ".join(failures))
+
+
+def model_trajectory(parameter_path, folder, presets, start_s, reference_s, cycles, injection):
+    """The model's sampling edge per cycle from reference_s, held at start_s and released as the transistors were,
+    or None while the model has no step run."""
+    try:
+        model = importlib.import_module("model.run")
+    except ImportError:
+        return None
+    if not hasattr(model, "step_response"):
+        return None
+    errors = model.step_response(str(parameter_path), str(folder), dict(presets), start_s, reference_s, cycles,
+                                 injection)
+    return np.asarray(errors, dtype=float)
+
+
+def write_comparison(path, modelled, measured):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "model_ps", "transistor_ps"])
+        for index, (model_error, transistor_error) in enumerate(zip(modelled, measured)):
+            writer.writerow([index, f"{model_error * 1e12:.4f}", f"{transistor_error * 1e12:.4f}"])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--reference-mhz", type=float, default=REFERENCE_HZ / 1e6)
     parser.add_argument("--presets-only", action="store_true", help="stop after the presets")
     parser.add_argument("--cycles", type=int, help="length of the settling run in reference cycles")
+    parser.add_argument("--model", action="store_true", help="the model bench: characterise, fit and run the model")
+    parser.add_argument("--write-parameters", type=Path, help="with --model, write the parameter file here too")
     args = parser.parse_args()
-    corner = Corner()
-    check_inputs(corner)
+    if args.write_parameters and not args.model:
+        parser.error("--write-parameters goes with --model, which adds the supply terms")
+    corner = Corner("model" if args.model else "loop")
+    if args.model:
+        check_inputs(corner)
+    else:
+        check_cosim(corner)
     reference_hz = args.reference_mhz * 1e6
     period = 1 / reference_hz
     print(f"reference_mhz = {args.reference_mhz:.2f}")
 
-    presets, edge, last_select, cpu = find_presets(corner, reference_hz)
+    parameters, details = characterise(corner, reference_hz)
+    print_parameters(parameters, details)
+    cpu = details["cpu_s"]
+    if args.model:
+        model_bench(corner, parameters, details, args.write_parameters)
+        return
+
+    presets, edge, last_select, used = find_presets(corner, reference_hz, parameters, details)
+    cpu += used
     if args.presets_only:
         print(f"cpu_s = {cpu:.1f}")
         return
@@ -563,9 +512,47 @@ def main():
     if abs(ratio - DIVIDE) > RATIO_TOLERANCE:
         sys.exit(f"loop: CLK_OUT runs at {ratio:.4f} times the reference, not {DIVIDE}")
 
+    # The model from the same presets, held at the transistors' last held edge and released as they were. Both
+    # trajectories are read from the preset lock edge, so a different settled edge counts against the model.
+    # The step runs have no supply ripple, so the supply terms, which this bench does not fit, are written as zero.
+    quiet = {f"supply_{path}_s_v_{tone}mhz{part}": 0.0 for path in SUPPLY_PATHS for tone in (1, 3, 10, 20)
+             for part in ("", "_q")}
+    quiet["pushing_hz_v"] = 0.0
+    aligned = align_bands(parameters, presets, DIVIDE * reference_hz)
+    key = f"band_hz_{presets['band']}"
+    print(f"model_band_shift_mhz = {(aligned[key] - parameters[key]) / 1e6:.3f}")
+    parameter_path = write_parameters(corner.folder / PARAMETER_FILE, {**aligned, **quiet},
+                                      "Generated by benches/loop.py for the step comparison, supply terms zero",
+                                      corner)
+    runs = [("settling", errors, released, cycles, True)]
+    if typical:
+        runs.append(("injection_off", open_errors, open_select > release_time(delay, reference_hz), OPEN_CYCLES,
+                     False))
+    worst = None
+    for label, edges, after, length, injection in runs:
+        if after.all():
+            sys.exit(f"loop: no held sampling edge before the release in the {label} run")
+        held = edges[~after][-1]
+        measured = edges[after] - edge
+        try:
+            modelled = model_trajectory(parameter_path, corner.folder / f"model_{label}", presets, held, edge,
+                                        length, injection)
+        except Exception as error:  # the transistor figures above stand; the missing figure fails its own row
+            print(f"loop: the model's step run failed ({type(error).__name__}: {error}), so step_error_pct is not"
+                  " measured", file=sys.stderr)
+            return
+        if modelled is None:
+            print("loop: model.run has no step_response yet, so step_error_pct is not measured", file=sys.stderr)
+            return
+        write_comparison(corner.folder / f"step_{label}.csv", modelled, measured)
+        difference = step_error(modelled, measured, STEP_S)
+        print(f"step_error_{label}_pct = {difference:.2f}")
+        worst = difference if worst is None else max(worst, difference)
+    print(f"step_error_pct = {worst:.2f}")
+
 
 if __name__ == "__main__":
     try:
         main()
     except ValueError as error:
-        sys.exit(f"loop: {error}")
+        sys.exit(f"{'model' if '--model' in sys.argv else 'loop'}: {error}")

@@ -31,9 +31,13 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - The binary band and trim searches leave one-sided residuals that the next stage cannot reach, so
        cal_fail rises for about a third of targets.
      - blocks the loop
-     - Trim held at code 4 during the band search, DTC at code 24 during the trim search.
-     - Not covered yet. The searches belong to the logic, which is not built; the case is listed in
-       ``signoff/pending`` under ``logic``.
+     - Trim held at code 4 during the band search, DTC half a trim step below mid-code during the band and
+       trim searches. The plan's code 24 assumed a trim step of 65 to 110 ps; the fitted model shows up to
+       43 codes a trim step at fast and 0.8 Vpp, so the logic holds code 12.
+     - ``logic`` bench, cases ``r2_*`` (97.5 to 102.5 MHz in 0.5 MHz steps, 0.8 and 1.2 Vpp, +/-10 mV) at every
+       corner's fitted parameter set. Six slow cases still end in cal_fail, because the sampled sine's mean
+       sits about 0.16 V below VCM at slow, so VCTRL cannot reach VCM + 0.32 V and a band kept at trim 4 can
+       slip (``signoff/pending``, row logic_bench).
    * - R3
      - Calibration aligned two sampler edges rather than the injection with the tank crossing, because
        CALPULSE skipped the tank buffer, selection gate and sampler driver.
@@ -48,13 +52,17 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - misses timing_error
      - Tied swap position with a 4-bit comparator offset trim; dithered search; tracking accumulates chopped
        decisions.
-     - The chopping in the DTC tracker is covered by ``tests/rtl/tb_dtc_tracker.sv`` (an offset that flips
-       with sw moves nothing). The trim search and dithering belong to the logic, not built yet.
+     - ``tests/rtl/tb_dtc_tracker.sv`` (an offset that flips with sw moves nothing); ``logic`` bench, cases
+       ``r4_*`` (flip points at x.05 codes in both orders), code error -0.05 to +0.09 code at every corner.
    * - R5
      - Drift walks the DTC to an end with nothing to re-centre the trim.
      - misses timing_error, spur
-     - Within 8 codes of an end, injection drops and the trim search reruns.
-     - Not covered yet (logic not built).
+     - Within 8 codes of an end, or 16 codes from the searched code (C1), injection drops and the trim
+       search reruns.
+     - ``logic`` bench, cases ``r5_*_drift`` (1 MHz/ms for 2 ms): each re-centres once, but only after the
+       error has passed 8 ps (9.0 to 10.9 ps), because the tracking rate of D5 is one code per 4096
+       decisions (52 ps/ms at typical) against the 59 ps/ms that the drift moves the lock point. Listed in
+       ``signoff/pending`` under logic_bench.
    * - R6
      - The slowest digital case on VREG is ss at -40 C, not hot, so a divider sized hot drops edges cold.
      - blocks the loop at slow-cold
@@ -71,7 +79,10 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - blocks the loop, misses spur
      - Injection drops on loss of lock, code writes, a missing reference and a DTC travel limit; the loop
        relocks with injection off.
-     - Not covered yet (logic not built). See also C1 for the travel limit.
+     - ``logic`` bench: ``r8_*_dropout`` relocks in 8.2 us and ``r8_*_phase_step`` (160 ps) in 11.3 us at
+       every corner. A phase step leaves the window count at 128, so the logic also restarts after 256
+       un-chopped decisions of one sign in tracking (``doc/logic.md`` gives the odds of a false restart).
+       ``r8_slow_band_write`` misses (relock just past 20 us, listed).
    * - R9
      - The varactor sat on the foot of its C-V curve, so bands stopped overlapping at slow and the bandwidth
        halved.
@@ -83,54 +94,61 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - misses supply_jitter
      - Replica-biased first stage of the reference buffer fed from an RC-filtered branch of VREG;
        current-starved DTC; the model carries each path's sensitivity.
-     - Not covered yet. The model and its supply_jitter row are not built (``signoff/pending``).
+     - ``model`` bench: every path's sensitivity is fitted at the corner (``model/supply.py``) and carried by
+       the model. The reference path gives about 1.5 ps/mV against the plan's 0.25, so supply_jitter misses
+       (``signoff/pending``); see the note on supply sensitivities.
    * - R11
      - CI time did not add up: characterisation before every loop run and long timing runs.
      - costs the CI aim
      - Characterisation is one short run per preset quantity inside the loop bench; the two-run form where
        the transistor loop needs more than 20 CPU minutes.
-     - CPU time printed by the ``loop`` bench (``cpu_s``), see `Loop`_.
+     - CPU time printed by the ``loop`` and ``model`` benches (``cpu_*_s``). The characterisation that both
+       share replaced the loop bench's own band, gain and sampler runs. See `Loop`_.
    * - C1
      - A 32-decision restart rule in tracking restarts calibration forever on parts with ordinary CALPULSE
        mismatch, because injection makes the oscillator follow each DTC step.
      - blocks lock
      - The rule becomes a limit on DTC travel from the searched code (about 16 codes), with a logic-bench case
        of 3 ps CALPULSE mismatch.
-     - Not built yet: the DTC tracker of this release has no restart rule at all. Listed in
-       ``signoff/pending`` under ``logic``.
+     - ``logic`` bench, ``c1_*_mismatch_hold`` (3 ps of CALPULSE mismatch for 1 ms) holds lock at every
+       corner without a restart; the longest same-sign run there is 2 decisions.
    * - C2
      - The transistor loop rows pass with the detector's path open or inverted, because injection alone
        removes the phase step.
      - hides a broken loop
      - A transistor run with injection off, about 20 reference cycles from a 50 ps error, whose difference
        from the model enters step_error_pct.
-     - Not built yet: step_error_pct needs the model (``signoff/pending``).
+     - ``loop`` bench at typical runs the injection-off run beside the settling run and compares both with the
+       model (step_error_pct, row model_agreement).
    * - C3
      - A band that is still settling can count 129 or 127 and send the band search the wrong way.
      - blocks lock for some start phases
      - Wait five loop time constants before each count window, place the gate edge half a reference period
        from the locked DIV edge, sweep the start phase in the logic bench.
-     - Not built yet (logic); listed under ``logic`` in ``signoff/pending``.
+     - ``logic`` bench, ``c3_*`` (eight start phases over a reference period) at every corner. The window is
+       sampled on DIV's falling edge, and every band window waits 56 CLKH cycles.
    * - C4
      - The reference buffer's replica bias cannot follow supply ripple at 1 to 20 MHz, and a static
        sensitivity fit hides it.
      - misses supply_jitter
      - First stage fed from an RC-filtered branch of VREG; the reference path's sensitivity fitted from
        transient ripple at 1, 3, 10 and 20 MHz.
-     - The RC branch is in ``circuits/refbuf.spice``; its corner (about 4 MHz) is still above 1 MHz, so the
-       case stays open in ``signoff/pending`` until the model's supply_jitter row exists.
+     - ``model`` bench: the reference buffer and DTC are fitted from one run with tones at 1, 3, 10 and
+       20 MHz on VREG; the reference buffer turns over between 3 and 10 MHz. supply_jitter misses
+       (``signoff/pending``).
    * - C5
      - Recalibration never repeats the band search, so drift or a new reference frequency ends in cal_fail.
      - needs a reset to recover
      - When a repeated trim search ends at an end code, or the count is not 128 after it, restart from the
        band search; raise cal_fail only if that also fails.
-     - Not built yet (logic).
+     - ``logic`` bench, ``c5_*_new_band`` (98 to 102.5 MHz in tracking) passes at typical and fast and misses
+       at slow for R2's reason; ``cal_fail_*`` (a 125 MHz reference) ends in cal_fail at every corner.
    * - C6
      - The lock flag stays high when the reference stops, because lock and lol live in the stopped CLKH
        domain.
      - wrong status to the user
      - The watchdog clears lock and inj_en and sets lol asynchronously, with release synchronised to CLKH.
-     - Not built yet (logic).
+     - ``logic`` bench, ``c6_*_reference_stop`` at every corner; ``tests/rtl/tb_mimvane_logic.sv``.
    * - T1
      - The tank buffer, divider and selection stopped near 3.08 GHz at ss, 125 C and VREG 1.45 V (speed bench
        -12.1 %, -9.8 % cold), so SELPULSE never fired in the loop at slow.
@@ -234,19 +252,22 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - The trim search decided with an untrimmed comparator.
      - slow lock
      - Offset trim first with the swap tied, kept through restarts.
-     - ``timing`` bench runs the trim search first with the swap tied. The logic is not built.
+     - ``timing`` bench runs the trim search first with the swap tied; ``logic`` bench ``d1_*`` (three sigma
+       of offset, both signs) at every corner; the ``model`` bench's lock_time runs carry +/-3 sigma.
    * - D2
      - A 4-bit trim leaves a dead zone in which chopped decisions cancel.
      - misses timing_error
      - Flip point found in each swap phase and their mean taken.
-     - ``timing`` bench (``offset_ps``, ``dead_zone_ps``) at every corner and sample, every sample inside the
+     - ``logic`` bench ``r4_*``; ``timing`` bench (``offset_ps``, ``dead_zone_ps``) at every corner and sample, every sample inside the
        trim range; ``benches/comparator.sp`` gives a mean step of 3.06 to 3.33 mV over the corners. The step
        is held up by the OTAs' offset (listed).
    * - D3
      - A model fitted to one pulse removes 40 % per cycle where the transistors remove 21 %.
      - misses model_agreement
      - Injection fitted over consecutive pulses on a running oscillator.
-     - Not built yet (model).
+     - ``model`` and ``loop`` benches: k is fitted from four successive pulses 55 to 20 ps off the crossing
+       (0.363, 0.377 and 0.388 at typical, slow and fast); step_error_pct compares the model with the
+       transistor loop at every corner.
    * - D4
      - At 21 % per cycle every corner would pass 30 CPU minutes with an injection-off run beside it.
      - step_error_pct without a trajectory
@@ -256,7 +277,8 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - A +/-16 accumulator walks the DTC at 100 to 200 kHz in tracking.
      - jitter
      - Tracking threshold +/-4096 decisions.
-     - Not built yet (logic).
+     - ``rtl/dtc_tracker.sv`` and ``tests/rtl/tb_dtc_tracker.sv``. The rate is too slow for the 1 MHz/ms drift
+       case (see R5).
 
 Results behind the table
 ------------------------

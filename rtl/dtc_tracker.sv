@@ -3,11 +3,15 @@
 // Background tracking of the injection time. Every clkh edge reads the
 // comparator's decision from the previous edge, removes the chopping with
 // the swap state that decision was made in, and toggles the swap. The
-// decisions are summed, and at +16 or -16 the DTC code moves one step
-// (up when the injection is early, down when late) and the sum clears.
-module dtc_tracker (
+// decisions are summed, and at +Threshold or -Threshold the DTC code moves
+// one step (up when the injection is early, down when late) and the sum
+// clears.
+module dtc_tracker #(
+    parameter int Threshold = 4096
+) (
     input  logic       clkh,
     input  logic       rst_n,
+    input  logic       load,
     input  logic       en,
     input  logic       cmp,
     input  logic [5:0] preset,
@@ -15,15 +19,16 @@ module dtc_tracker (
     output logic [5:0] dtc
 );
 
-  localparam logic signed [5:0] Limit = 6'sd16;
+  localparam int Width = $clog2(Threshold) + 2;
+  localparam logic signed [Width-1:0] Limit = Width'(Threshold);
 
-  logic              sw_at_decision;
-  logic              armed;
-  logic signed [5:0] sum;
-  logic              early;
-  logic signed [5:0] sum_next;
-  logic              step_up;
-  logic              step_down;
+  logic                    sw_at_decision;
+  logic                    armed;
+  logic signed [Width-1:0] sum;
+  logic                    early;
+  logic signed [Width-1:0] sum_next;
+  logic                    step_up;
+  logic                    step_down;
 
   // decision in swap-free terms
   // cmp is high when the comparator's inp > inn. With sw low that means
@@ -31,7 +36,7 @@ module dtc_tracker (
   assign early = cmp ^ sw_at_decision;
 
   always_comb begin
-    sum_next  = early ? sum + 6'sd1 : sum - 6'sd1;
+    sum_next  = early ? sum + Width'(1) : sum - Width'(1);
     step_up   = sum_next == Limit;
     step_down = sum_next == -Limit;
   end
@@ -45,15 +50,18 @@ module dtc_tracker (
       armed          <= 1'b0;
     end else begin
       sw_at_decision <= sw;
-      armed          <= 1'b1;
+      armed          <= !load;
     end
   end
 
   // swap and accumulator
-  // The first edge after reset is skipped, because the comparator latch may
-  // still hold a decision from before clkh started.
+  // The first edge after reset or load is skipped, because the comparator
+  // latch may still hold a decision made before the swap was ours.
   always_ff @(posedge clkh or negedge rst_n) begin
     if (!rst_n) begin
+      sw  <= 1'b0;
+      sum <= '0;
+    end else if (load) begin
       sw  <= 1'b0;
       sum <= '0;
     end else if (en) begin
@@ -63,10 +71,12 @@ module dtc_tracker (
   end
 
   // DTC code
-  // preset is loaded asynchronously, so it must be stable while rst_n is
-  // low. Simulation reloads it only on rst_n falling and on clkh rising.
+  // preset is loaded asynchronously on reset, so it must be stable while
+  // rst_n is low. Simulation reloads it only on rst_n falling and on clkh
+  // rising. load takes it synchronously.
   always_ff @(posedge clkh or negedge rst_n) begin
     if (!rst_n) dtc <= preset;
+    else if (load) dtc <= preset;
     else if (en && armed) begin
       if (step_up && dtc != 6'd63) dtc <= dtc + 6'd1;
       else if (step_down && dtc != 6'd0) dtc <= dtc - 6'd1;

@@ -11,6 +11,7 @@ module dtc_tracker_cosim (
   dtc_tracker tracker (
       .clkh  (in_bits[9]),
       .rst_n (in_bits[8]),
+      .load  (1'b0),
       .en    (in_bits[7]),
       .cmp   (in_bits[6]),
       .preset(in_bits[5:0]),

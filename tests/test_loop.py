@@ -178,3 +178,20 @@ def test_tone_amplitude_fails_on_a_bad_window():
         tone_amplitude(t, t, 6.4e9, 9e-9, 12e-9)
     with pytest.raises(ValueError):
         tone_amplitude(t, t, 6.4e9, 1e-9, 1.1e-10 + 1e-9)
+
+
+def test_align_bands_puts_the_model_on_the_target_at_the_presets():
+    from benches.loop import align_bands
+
+    parameters = {f"band_hz_{code}": 2.95e9 + 35e6 * code for code in range(16)}
+    parameters.update(vcm_v=0.76, trim_step_hz=1.6e6, kvco_hz_v=88e6, kvco_quadratic_hz_v2=-10e6)
+    presets = {"band": 8, "trim": 24, "vctrl": 0.78}
+    aligned = align_bands(parameters, presets, 3.2e9)
+    offset = 0.78 - 0.76
+    model_hz = aligned["band_hz_8"] + 1.6e6 * 8 + 88e6 * offset - 10e6 * offset ** 2
+    assert model_hz == pytest.approx(3.2e9, rel=1e-12)
+    # every band moves the same way, the higher ones a little further
+    moved = [aligned[f"band_hz_{code}"] - parameters[f"band_hz_{code}"] for code in range(16)]
+    assert all(shift < 0 for shift in moved)
+    assert abs(moved[15]) > abs(moved[0])
+    assert aligned["kvco_hz_v"] == parameters["kvco_hz_v"]

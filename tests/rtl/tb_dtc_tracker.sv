@@ -7,10 +7,13 @@ module tb_dtc_tracker;
   logic       clkh = 1'b0;
   logic       rst_n = 1'b0;
   logic       en = 1'b0;
+  logic       load = 1'b0;
   logic       cmp = 1'b0;
   logic [5:0] preset = 6'd32;
   wire        sw;
   wire  [5:0] dtc;
+  wire        wide_sw;
+  wire  [5:0] wide_dtc;
 
   // vct_pll - vct_cal and the comparator offset, in uV
   int         difference = 0;
@@ -22,14 +25,30 @@ module tb_dtc_tracker;
   int         failed = 0;
   bit         watch_x = 1'b0;
 
-  dtc_tracker dut (
+  // The product's threshold is 4096; 16 keeps the cases short.
+  dtc_tracker #(
+      .Threshold(16)
+  ) dut (
       .clkh  (clkh),
       .rst_n (rst_n),
+      .load  (load),
       .en    (en),
       .cmp   (cmp),
       .preset(preset),
       .sw    (sw),
       .dtc   (dtc)
+  );
+
+  // the product's threshold, on the same inputs
+  dtc_tracker wide (
+      .clkh  (clkh),
+      .rst_n (rst_n),
+      .load  (load),
+      .en    (en),
+      .cmp   (cmp),
+      .preset(preset),
+      .sw    (wide_sw),
+      .dtc   (wide_dtc)
   );
 
   always #(Period / 2) clkh = ~clkh;
@@ -226,6 +245,34 @@ module tb_dtc_tracker;
     #1;
     check("mid-cycle reset loads preset", dtc == 6'd9 && sw == 1'b0);
     #1 rst_n = 1'b1;
+
+    // synchronous load
+    // It takes the preset on the next edge, clears the sum and the swap,
+    // and the edge after it is skipped like the one after reset.
+    difference = 5000;
+    restart(6'd32);
+    edges(1 + 10);
+    @(negedge clkh);
+    preset = 6'd12;
+    load = 1'b1;
+    #1 check("load waits for the edge", dtc == 6'd32);
+    edges(1);
+    check("load takes the preset", dtc == 6'd12 && sw == 1'b0);
+    edges(3);
+    check("load holds", dtc == 6'd12 && sw == 1'b0);
+    @(negedge clkh);
+    load = 1'b0;
+    edges(1);
+    expect_step_at(16, 6'd12, 6'd13, "after load");
+
+    // default threshold of 4096
+    difference = 5000;
+    restart(6'd32);
+    edges(1);
+    edges(4095);
+    check("no step before 4096 decisions", wide_dtc == 6'd32);
+    edges(1);
+    check("step at 4096 decisions", wide_dtc == 6'd33);
 
     // random run against the model
     restart(6'd32);

@@ -1,6 +1,6 @@
 # DTC tracker in ngspice through d_cosim
 
-The tracker (rtl/dtc_tracker.sv) keeps the injection pulse on the oscillator's crossing once calibration is done. On every rising edge of clkh it reads the comparator decision made at the previous edge, un-chops it with the swap state that decision was made in, and toggles sw. Decisions that say the injection is early (vct_pll above vct_cal) count up, late ones count down, and at +16 or -16 the DTC code moves one step and the sum clears. The code holds at 0 and 63. The first edge after reset only records the swap state, so the first step comes on the 17th edge.
+The tracker (rtl/dtc_tracker.sv) keeps the injection pulse on the oscillator's crossing once calibration is done. On every rising edge of clkh it reads the comparator decision made at the previous edge, un-chops it with the swap state that decision was made in, and toggles sw. Decisions that say the injection is early (vct_pll above vct_cal) count up, late ones count down, and at the threshold (a parameter, 4096 in the product) the DTC code moves one step and the sum clears. The code holds at 0 and 63. The first edge after reset only records the swap state, so the first step comes on edge 4097. A synchronous load input, tied low in the d_cosim wrapper, lets the calibration sequencer preset the code.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -76,7 +76,7 @@ If the .vvp image is missing, ngspice prints "Unable to open input file" and the
 
 ## Smoke run
 
-benches/cosim_smoke.sp feeds an ideal swap, a 5 mV comparator offset and a clocked sign latch from analog sources, and runs 5 us at a 20 ps maximum step from build/work/rtl:
+benches/cosim_smoke.sp feeds an ideal swap, a 5 mV comparator offset and a clocked sign latch from analog sources, and runs 1.28 ms at a 2 ns maximum step from build/work/rtl, saving only the code and sw:
 
 ```
 cd build/work/rtl && ngspice -b ../../../benches/cosim_smoke.sp
@@ -84,8 +84,8 @@ cd build/work/rtl && ngspice -b ../../../benches/cosim_smoke.sp
 
 | Phase | vct_pll - vct_cal | Offset | Steps expected | Printed |
 |---|---|---|---|---|
-| 0 to 2 us | +2 mV | 0 | 6 up | steps_up = 6 |
-| 2 to 3 us | +2 mV | 5 mV | 0 | steps_offset = 0 |
-| 3 to 5 us | -8 mV | 5 mV | 6 down | steps_down = 6 |
+| 0 to 512 us | +2 mV | 0 | 6 up | steps_up = 6 |
+| 512 to 768 us | +2 mV | 5 mV | 0 | steps_offset = 0 |
+| 768 to 1280 us | -8 mV | 5 mV | 6 down | steps_down = 6 |
 
-The run also prints first_step_decisions = 16, sw_toggles = 247 and steps = 12, then `smoke = pass`. On a mismatch it prints `smoke = fail` and exits with status 1. Both backends give the same figures.
+The run also prints first_step_decisions = 4096, sw_toggles = 63997 and steps = 12, then `smoke = pass` (Icarus backend, 58 CPU s). On a mismatch it prints `smoke = fail` and exits with status 1. The Verilator backend was not rerun with the 4096 threshold; with the earlier threshold of 16 both backends gave the same figures.

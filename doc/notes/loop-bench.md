@@ -12,17 +12,22 @@ The target first builds the d_cosim image (scripts/cosim.sh), then runs `signoff
 
 ## Presets
 
-Each preset deck builds only the part of the loop it measures, from the same cells, and every run prints its CPU time as `cpu_NAME_s`.
+The bench first runs the block characterisation that the model bench also runs (see "Block characterisation for
+the model and the loop presets"). From its bands, gain, trim step, sampler sine and CALPULSE it chooses a band and
+trim, and then runs the assembled loop free-running to pin the frequency. Every run prints its CPU time as
+`cpu_NAME_s`.
 
 | Run | Deck | What it gives |
 |---|---|---|
-| bands | 16 oscillators (coil, core, tank buffer, injector held off) at trim 16 and VCM | band nearest 32 times the reference |
-| gain | 4 oscillators on that band at VCM +/- 0.32 V and at trims 0 and 31 | Kvco and trim step |
-| sampler | 3 reference buffers, each with both samplers and filters (`mimvane_sampling`) | held level against the sampling instant |
-| prerun_dtc | the IP without its calibration path, the filter's input clamped, injection off, DTC code 0 then 48 | CALPULSE against the DTC code |
-| prerun0 to prerun3 | the same at the chosen codes | free-running frequency, corrected until within 2 MHz |
+| characterisation | the short block runs of the model bench | bands, Kvco, trim step, sampler, first CALPULSE estimate |
+| prerun_dtc | the IP without its calibration path, the filter's input clamped, injection off, DTC code 0 then 48, at the chosen band and trim | free-running frequency, CALPULSE against the DTC code in the assembled loop |
+| prerun1 to prerun3 | the same at the codes chosen again | free-running frequency, corrected until within 2 MHz |
 
-The trim search keeps to the band nearest the measured one and takes the trim whose control voltage lies within VCM +/- 0.32 V and whose DTC code is nearest 32, at least 8 codes from either end. A control voltage outside that window stops the bench with a message that gives the voltage and the window. The CALPULSE slope is taken between codes 0 and 48 because at the fast corner code 63 pushed CALPULSE out of the reference cycle.
+The trim search keeps to the band nearest the characterised one and takes the trim whose control voltage lies within
+VCM +/- 0.32 V and whose DTC code is nearest 32, at least 8 codes from either end. Other bands take their gain and
+trim step from the characterised band scaled by (f / f_band)^3. A control voltage outside the window stops the bench
+with a message that gives the voltage and the window. The CALPULSE slope is taken between codes 0 and 48 because at
+the fast corner code 63 pushed CALPULSE out of the reference cycle.
 
 ## Settling run
 
@@ -39,4 +44,23 @@ The reference runs from time zero, with its phase set so that the first sampling
 | sw_toggles, dtc_final | tracker activity |
 | cpu_settling_s, cpu_injection_off_s, cpu_s | CPU time of the two loop runs and of the whole bench |
 
-Both trajectories are written to the run folder as phase_error.csv and phase_error_injection_off.csv (cycle, time, error from the settled edge in ps), for the model bench.
+Both trajectories are written to the run folder as phase_error.csv and phase_error_injection_off.csv (cycle, time, error from the settled edge in ps).
+
+## Model against the transistors
+
+After the transistor runs the bench runs the model (model/run.py, step_response) from the same band, trim, DTC code
+and VCTRL, and prints `step_error_pct`: the largest difference between the two sampling-edge trajectories, cycle by
+cycle from the release, as a share of the 50 ps step. The model's first edge is placed on the transistors' last held
+edge, injection is enabled after it as in the deck, and both runs are read against the preset lock edge, so a model
+that settles elsewhere counts against itself. The assembled loop runs some 10 MHz below the clock group's copy at
+typical, so for this comparison all bands are moved by one capacitance until the model runs at 32 fref at the preset
+VCTRL (`model_band_shift_mhz`). The supply terms are written as zero, because the step runs have no ripple.
+
+In the loop bench's run at typical (schematic, presets band 8, trim 24, DTC 29) this gave step_error_pct 94.09 for the
+settling run and 20.31 for the injection-off run, with lock_error_ps 1.138. The transistor loop settled 49.7 ps after
+the preset lock edge with its injection pulse about 35 ps after the reference's crossing, where it holds the rising
+tank crossing, half a tank period from the one SELPULSE marks (the false lock of R8). The presets take the DTC code
+from CALPULSE during the hold, which falls 25 ps later than once the loop runs, and the lock edge from a sampler fit
+that the assembled loop holds about 20 mV higher. The product's calibration finds the code with the loop running, so
+this is a weakness of the bench's presets rather than of the logic; the note on the model against the transistor
+loop's step response gives the traces.

@@ -49,3 +49,23 @@ The presets were run alone (`benches/loop.py --presets-only --reference-mhz F`) 
 | fast | 102.5 | 5 | 6 | 10 | 3.27898 | 42 | 0.7208 | 0.7880 | 704 |
 
 The free-running frequency is that of the last run, at the trim in the table. The settling runs at these references were not made.
+
+## Presets from the characterisation
+
+The bands, gain, trim step and sampler now come from the block characterisation that the model bench also runs (see
+"Block characterisation for the model and the loop presets"), and the first free-running run starts at the band and
+trim chosen from it. Its clock group drives VCTRL through the loop filter, so the first run came within 1.6 to 3.3
+MHz of the target at every corner; one more free-running run then moved the DTC code inside its window. The presets
+land where the last release's did, except the trim and DTC code at slow.
+
+| Corner | Band | Trim | DTC | VCTRL preset (V) | VCM (V) | First run (GHz) | Last run (GHz) | CPU (s) | Last release |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 8 | 24 | 29 | 0.7605 | 0.7629 | 3.19840 | 3.20098 | 305.2 | band 8, trim 25, DTC 25 |
+| slow | 12 | 26 | 17 | 0.7667 | 0.7376 | 3.20178 | 3.20090 | 314.8 | band 12, trim 28, DTC 44 |
+| fast | 3 | 19 | 47 | 0.7187 | 0.7879 | 3.19671 | 3.19964 | 304.2 | band 3, trim 19, DTC 46 |
+
+Typical is from the loop bench, slow and fast from `--presets-only`, all with a 100 MHz reference on the
+schematic. At slow the trim search took trim 27 first. Its free-running run was within 2 MHz, but the lock edge it
+gave did not fall inside the DTC window, and trim 26 then gave code 17. The loop at typical then
+settled to a lock figure of 1.138 ps (limit 5 ps), with the settled edge 49.7 ps after the preset lock edge, as in
+the last release (47 ps).

@@ -29,3 +29,29 @@ With the held start (four reference cycles before the step) and shorter preset r
 | settling (4 + 25 cycles) | 853 | 704, stopped | 1064 |
 | injection off (4 + 10 cycles) | 377 | | |
 | whole bench | 1784 | 1310, the sum of its printed runs | 1648 |
+
+## Presets from the characterisation
+
+The bands (16 oscillators, 272 CPU s at typical), gain (50) and sampler (70) runs are gone. The bench now runs the
+block characterisation of the model bench (see "Block characterisation for the model and the loop presets"), thirteen
+small decks side by side, and its first free-running run (prerun_dtc) already starts at the band and trim chosen from
+it. Each oscillator copy is its own process: four copies in one deck cost 54.6 CPU s against 6 to 8 s each alone
+(development runs at typical, 9 ns, schematic), because the cost of a deck grows faster than its size.
+
+CPU seconds of the loop bench at typical, and of the presets alone at slow and fast (`--presets-only`), on the
+schematic, on a machine shared with other runs:
+
+| Run | typical | slow | fast |
+|---|---|---|---|
+| characterisation (13 runs) | 99.4 | 143.6 | 111.0 |
+| prerun_dtc | 108.2 | 117.7 | 109.1 |
+| later free-running runs | 97.6 | 53.5 | 84.1 |
+| settling (4 + 25 cycles) | 975.0 | | |
+| injection off (4 + 10 cycles) | 501.9 | | |
+| whole bench | 1782.1 | 314.8, presets only | 304.2, presets only |
+
+The presets now cost 304 to 315 CPU s at each corner against 555 to 607 s before. The characterisation took 99 to
+144 CPU s a corner in these runs and 104 to 124 s in the model bench's, inside the plan's three CPU minutes. The
+settling and injection-off runs are unchanged decks, and they took 14 % and 33 % more than in the clean-clone run of
+the last release (853 and 377 s) while other runs shared the machine, so the whole bench came out at about the same
+total.
