@@ -350,6 +350,9 @@ def model_bench(corner, parameters, details, extra_path):
     def stage(what, action):
         try:
             return action()
+        except load("model.run").NoLock as error:
+            # an unlocked model leaves this figure unmeasured, which fails its row, but no simulation failed
+            print(f"model: {what} not measured, because the model does not lock ({error})", file=sys.stderr)
         except SystemExit as error:
             failures.append(f"{what}: {error}")
         except Exception as error:  # a failed model run of any kind leaves its figure unmeasured
@@ -377,8 +380,9 @@ def model_bench(corner, parameters, details, extra_path):
     if lock is not None:
         worst, runs = lock
         for run_figures in runs:
+            note = "" if run_figures[4] else f" ({run_figures[5]})"
             print(f"# lock {run_figures[0] / 1e6:.1f} MHz, {run_figures[1]:.1f} Vpp, {run_figures[2]:+d} sigma:"
-                  f" {run_figures[3]:.3f} us")
+                  f" {run_figures[3]:.3f} us{note}")
         print(f"lock_time_us = {float(worst):.3f}")
     ripple = stage("supply jitter", lambda: load("model.run").supply_jitter_pp_ps(str(path), str(corner.folder / "supply_jitter")))
     if ripple is not None:

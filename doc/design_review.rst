@@ -119,7 +119,9 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - A transistor run with injection off, about 20 reference cycles from a 50 ps error, whose difference
        from the model enters step_error_pct.
      - ``loop`` bench at typical runs the injection-off run beside the settling run and compares both with the
-       model (step_error_pct, row model_agreement).
+       model: step_error_pct 94.09 (settling) and 20.31 (injection off) at typical, 134.83 at fast. The row
+       misses, because the transistor loop's presets put the pulse on the other tank crossing (listed, with the
+       note on the model against the transistor loop's step response).
    * - C3
      - A band that is still settling can count 129 or 127 and send the band search the wrong way.
      - blocks lock for some start phases
@@ -200,7 +202,8 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - model would disagree
      - Explained from the waveforms: at 60 to 75 ps of error the pulse lands near the peak of the tank swing
        and mostly removes amplitude, and the first cycles are the type-I path.
-     - Note on the loop's injection rate. The model's fit over consecutive pulses (D3) is not built.
+     - Note on the loop's injection rate; the note on the model against the transistor loop's step response
+       shows the single-k law holding up to 65 ps after a crossing, with up to 40 % more move ahead of it.
    * - T8
      - The speed bench assumed a 3.50 GHz top and 0.4 V a side.
      - hides the slow corner
@@ -210,7 +213,8 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - Kvco at VCM + 0.32 V fell to 0.60 of its mid value at slow; sampler tau 50 to 53 ps at slow.
      - slower lock at slow
      - Sampler switches now reach 30.5 ps at slow, behind a matched 149 ps network from REF_S (T11).
-     - ``benches/rspd.sp`` (development). Kvco is unchanged and waits for lock_time in the model (listed).
+     - ``benches/rspd.sp`` (development). Kvco is unchanged. The ``model`` bench fits it at VCM and at both ends
+       of the hold range, with a quadratic term, and gives lock_time 18.29 us at slow.
    * - T10
      - The loop bench's presets tried three bands and extrapolated VCTRL to 3.10 V at slow.
      - loop bench fails at slow and fast
@@ -266,8 +270,9 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - misses model_agreement
      - Injection fitted over consecutive pulses on a running oscillator.
      - ``model`` and ``loop`` benches: k is fitted from four successive pulses 55 to 20 ps off the crossing
-       (0.363, 0.377 and 0.388 at typical, slow and fast); step_error_pct compares the model with the
-       transistor loop at every corner.
+       (0.363, 0.377 and 0.388 at typical, slow and fast). The single-k law holds up to 65 ps after a crossing,
+       and a pulse ahead of a crossing moves it up to 40 % more (note on the model against the transistor loop's
+       step response); step_error_pct misses (see C2).
    * - D4
      - At 21 % per cycle every corner would pass 30 CPU minutes with an injection-off run beside it.
      - step_error_pct without a trajectory

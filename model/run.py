@@ -37,6 +37,10 @@ class RunError(RuntimeError):
     pass
 
 
+class NoLock(RunError):
+    """The model ran cleanly but the loop never locked, which is a result, not a failed run."""
+
+
 def model_sources():
     package = ROOT / "model" / "model_parameters.sv"
     blocks = sorted(path for path in (ROOT / "model").glob("*.sv") if path != package)
@@ -112,7 +116,8 @@ def logic_image(folder):
 def lock_time_us(parameter_file, folder):
     """Reset to lock with the logic: worst over reference, amplitude and a three-sigma offset.
 
-    Returns (worst, runs), runs a list of (reference_hz, vpp, sigmas, lock_us, passed, failures)."""
+    Returns (worst, runs), runs a list of (reference_hz, vpp, sigmas, lock_us, passed, failures). A run that never
+    locks counts as the run's length, LOCK_WAIT_S, which is a lower bound of its lock time."""
     folder = Path(folder)
     image = logic_image(folder)
     runs = []
@@ -125,9 +130,13 @@ def lock_time_us(parameter_file, folder):
                                                          f"+lock_wait_s={LOCK_WAIT_S}"], folder / f"{name}.log")
                 passed, failures = result_line(lines)
                 found = figures(lines)
-                if "lock_time_us" not in found:
-                    raise RunError(f"{name}: no lock within {LOCK_WAIT_S * 1e6:.0f} us ({failures})")
-                runs.append((reference_hz, vpp, sigmas, found["lock_time_us"], passed, failures))
+                if "lock_time_us" in found:
+                    runs.append((reference_hz, vpp, sigmas, found["lock_time_us"], passed, failures))
+                elif passed:
+                    raise RunError(f"{name}: passed without a lock time")
+                else:
+                    runs.append((reference_hz, vpp, sigmas, LOCK_WAIT_S * 1e6, passed,
+                                 f"no lock within {LOCK_WAIT_S * 1e6:.0f} us ({failures})"))
     return worst(run[3] for run in runs), runs
 
 
@@ -176,7 +185,7 @@ def supply_jitter_pp_ps(parameter_file, folder, reference_hz=100e6):
                          folder / f"{name}.log")
         passed, failures = result_line(lines)
         if not passed:
-            raise RunError(f"{name}: {failures}")
+            raise NoLock(f"{name}: {failures}")
         return read_edges(path)
 
     quiet = edges_for("supply_none", [])

@@ -12,8 +12,11 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, and the log
 the logic sits beside the loop, and VREG is a port until the regulator is built. It also holds three block groups
 (sampling, clock, calibration) that the benches instantiate when they need only part of the loop, so that they
 simulate the same wiring. This release runs the whole loop on transistors at the three corners, with the DTC
-tracker's RTL acting through ngspice's d_cosim, and locks it at typical and fast. The regulator, the rest of the logic, the
-real-number model, the layout and the datasheet are not built yet; `signoff/pending` lists everything that is open.
+tracker's RTL acting through ngspice's d_cosim, and locks it at typical and fast. The control logic (`rtl/`) and a
+real-number model of the analog half (`model/`) are built. The model is fitted at each corner from short runs of the
+blocks, closes the logic's loops in a self-checking logic bench, and gives the lock time, the jitter estimate and
+the supply-induced jitter. The regulator, the duty-cycle monitor, the logic's flow, the layout and the datasheet are
+not built yet; `signoff/pending` lists everything that is open.
 
 ```
  REF_IN ──┬──────────────────────────── ref_s (sine at vcm) ──────┬───────────────┐
@@ -43,7 +46,9 @@ make loop     # the closed loop on transistors at the typical corner; installs w
 make check    # unit tests, the RTL testbench, then signoff run on every configuration, then signoff/pending
 ```
 
-`make sim BENCH=dtc CORNER=slow` runs one bench at one corner. `make crossings` runs each block's shortest bench
+`make sim BENCH=dtc CORNER=slow` runs one bench at one corner. `python3 benches/logic.py` runs the logic bench
+outside signoff (a regular expression as its argument picks cases), and `make synth` synthesises the logic with Yosys
+and prints its cell count. `make crossings` runs each block's shortest bench
 at the crossing corners of `benches/crossings.toml` and writes `doc/crossings.md`; it is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on the chip machine, which runs the benches at the
@@ -55,10 +60,11 @@ injection-off run beside its settling run) is taken from the machine's core coun
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from a `make check` run of `.ci/run` on a clean
-clone with an empty HOME on eight cores, through `signoff run` at the row's corners. Nothing here comes from the
-model or from an extracted layout. The last line of that run was `SIGNOFF OPEN`: every row that failed is in
-`signoff/pending`.
+Every figure below is from a `make check` run of `.ci/run` on a clean clone with an empty HOME on eight
+cores, through `signoff run` at the row's corners. The first table comes from the schematic (no block is drawn
+yet). The second comes from the model fitted to the schematic at each corner, or from the logic's RTL around that
+model, as its last column says. Nothing comes from an extracted layout. The last line of that run was
+`SIGNOFF OPEN`: every row that failed is in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -73,30 +79,78 @@ model or from an extracted layout. The last line of that run was `SIGNOFF OPEN`:
 | Injection timing error after calibration (ps) | 8 or less | 5.57 | 8.17 (missed) | 4.34 | timing |
 | The same, 12 mismatch samples at typical (ps) | 8 or less | 5.3 to 29.2, 11 of 12 missed | | | timing |
 | Reference spur (dBc) | -40 or less | -36.1 (missed) | -38.4 (missed) | -34.8 (missed) | spur |
-| Closed loop on transistors, sampling-edge drift over the last ten reference cycles (ps) | 5 or less | 2.31 | lost lock (missed) | 0.56 | loop |
+| Closed loop on transistors, sampling-edge drift over the last ten reference cycles (ps) | 5 or less | 1.14 | lost lock (missed) | 1.91 | loop |
+
+| Row | Limit | typical | slow | fast | Bench and source |
+|---|---|---|---|---|---|
+| Reset to lock, worst of 97.5, 100 and 102.5 MHz, 0.8 and 1.2 Vpp, +/-3 sigma of offset (us) | 20 or less | 18.29 | 18.29 | 18.29 | model: logic RTL around the model |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 or less at slow | 0.89 | 1.01 | 0.91 | model: estimate from simulated sensitivities and device noise |
+| Supply-induced jitter, 30 mV at 1 to 20 MHz on the pin, 26 dB assumed for the regulator (ps pp) | 3 or less | 4.69 (missed) | 4.90 (missed) | 3.92 (missed) | model |
+| Model against the transistors on a 50 ps step (% of the step) | 20 or less | 94.1 (missed) | no figure (loop lost lock) | 134.8 (missed) | loop: model and schematic |
+| Failed cases of the logic bench (of 198) | 0 | 11 (missed) | | | logic: RTL around the model |
+| Unknown outputs after reset | 0 | 0 | | | logic: RTL |
 
 The stretch spur row (-45 dBc) is missed at every corner. The spur bench now takes the band nearest 3.2 GHz at each
 corner and kicks on both sides of the crossing; the figures of the last release (-44.1, -30.4 and -41.7 dBc) came
-from a fixed band and a trigger too short for the injector at slow. The duty-cycle monitor, regulator rejection,
-power, jitter, supply-induced jitter, lock time, the model's agreement, the logic and its flow have no bench yet and
-stand in `signoff/pending` with their reasons.
+from a fixed band and a trigger too short for the injector at slow. The stretch jitter row (1.0 ps) is missed at
+slow by 0.007 ps. The duty-cycle monitor, regulator rejection, power and the logic's flow have no bench yet and stand
+in `signoff/pending` with their reasons.
 
-The loop bench finds its presets (band, trim, DTC code and VCTRL) from its own short runs of the same blocks: every
-band at trim 16, the gain and trim step in the nearest band, the sampler's held level against its timing, CALPULSE at
-two DTC codes, and free-running runs of the IP with the filter's input clamped, so that VCTRL keeps the ripple the
-varactor wells put on it. The trim is chosen so that the DTC code lands near mid-range. The reference then runs from
+The loop bench finds its presets (band, trim, DTC code and VCTRL) from the characterisation it shares with the model
+bench (five band copies from which every band follows, the gain and trim step near 32 fref, the sampler's held level
+against its timing, the clock path's delays and injection over four successive pulses), then CALPULSE at two DTC
+codes and free-running runs of the IP with the filter's input clamped, so that VCTRL keeps the ripple the varactor
+wells put on it. The trim is chosen so that the DTC code lands near mid-range. The reference then runs from
 time zero with the filters' inputs held at the preset for four reference cycles, so that the reference buffer and
 the samplers start from their running state, and the phase is set so that the first sampling edge after the hold
 comes 50 ps late. The settling run is 25 reference cycles with injection on and the DTC tracker's RTL in Icarus
-through d_cosim; at typical the same start with injection off runs ten cycles beside it, and both trajectories are
-written for the model that comes later. The bench fails unless CLK_OUT runs at 32 times the reference. At slow the
+through d_cosim; at typical the same start with injection off runs ten cycles beside it, and the model runs from
+the same start for the comparison. The bench fails unless CLK_OUT runs at 32 times the reference. At slow the
 clock selection's pulse peaks at only two thirds of VREG, the two ping-pong samplers answer it differently and the
 loop leaves lock (`signoff/pending`, rows lock_corners and speed_margin). The presets were also run at 97.5 and
 102.5 MHz at every corner and found codes inside their windows (note on the loop presets away from typical).
-In the clean-clone run the typical loop preset band 8, trim 25, DTC code 25 and VCTRL 0.748 V, started 54.9 ps
-late and settled 41 ps from the preset lock edge (`doc/plots/lock_transient.png`); CLK_OUT ran at 32.0021 times the
-reference. The injection-off run ended 30.6 ps from the settled edge. At fast the loop preset band 3, trim 19 and
-DTC code 46 and locked with CLK_OUT at 31.9998 times the reference.
+In the clean-clone run the typical loop preset band 8, trim 23, DTC code 29 and VCTRL 0.7605 V, started 62.3 ps
+late and settled 49.7 ps from the preset lock edge (`doc/plots/lock_transient.png`); CLK_OUT ran at 32.0008 times the
+reference. The injection-off run ended 18.4 ps before the settled edge. At fast the loop preset band 3, trim 16 and DTC code 47 and
+locked with CLK_OUT at 32.0015 times the reference.
+
+The typical settling run does not end where calibration would put the injection. Its pulse lands about 35 ps after
+the reference's crossing and holds the tank crossing of the other polarity, half a tank period from the one SELPULSE
+marks, and the type-I path pulls against it, so the sampling edge settles 49.7 ps from the preset lock edge (the
+false lock of R8 in the design review). The bench takes the DTC code from CALPULSE during the hold, which falls 25 ps
+later than once the loop runs, and the lock edge from a sampler fit that the running loop holds about 20 mV higher.
+The model, fitted from the blocks, holds the selected crossing, so the two settle 40 ps apart and step_error_pct is
+94 % at typical. At fast, where only the settling run is compared, it is 135 %; slow gives no figure, because its
+transistor loop loses lock. The traces are in the note on the model against the transistor loop's step response, and the presets' fix is
+listed in `signoff/pending`. The product's own calibration finds the code with the loop running.
+
+## Logic and model
+
+The logic brings the loop from reset to lock in fixed steps on CLKH: a start wait, the comparator's offset trim with
+the swap tied, a band search on 1.28 us windows of DIV counts, a trim search, a dithered DTC search in each swap phase
+and lock, and then tracks the injection at one DTC code per 4096 un-chopped decisions. It drops injection and
+recalibrates on loss of lock, a code write, a missing reference, 16 codes of DTC travel, 8 codes from either end, or
+256 decisions of one sign. Every step has a fixed length in CLKH cycles, so the lock time depends on the reference
+frequency alone wherever calibration succeeds: 17.40 us at 102.5 MHz to 18.29 us at 97.5 MHz at every corner. `doc/logic.md` has the states, the restart rules and the register map.
+
+The model (`doc/model.md`) is the analog half in real-number SystemVerilog, one block a file. The model bench and the
+loop bench are one script (`benches/loop.py`, with `--model` for the model bench). It characterises the blocks at
+its corner in about 110 to 195 CPU s, writes the parameter file, runs the logic around the model for the lock time,
+adds the supply sensitivities fitted from ripple on VREG (`model/supply.py`) for the supply-induced jitter, and
+estimates random jitter with `model/budget.py` (`doc/plots/phase_noise.png`, an estimate). The parameter sets that the
+logic bench uses, `tests/cases/model_parameters_*.txt`, were written by `python3 benches/loop.py --model
+--write-parameters FILE` at each corner.
+
+The logic bench misses 11 of its 198 cases. The 1 MHz/ms drift case re-centres at every corner, but only after the
+error has reached 9.0 to 10.9 ps, because one code per 4096 decisions follows 52 ps/ms against the 59 ps/ms that the
+drift moves the lock point. At slow the sampled sine's mean sits about 0.16 V below VCM, so VCTRL cannot reach the
+top of its planned range; six reference-sweep cases and the new-band case end in cal_fail there, and a band write
+relocks just after 20 us.
+
+The two planted faults of this release were run on their copies in the same CI run. The loop filter's capacitor in nF
+(`faults/filter_units.patch`) fits a filter time constant of 12.4 us in place of 11.8 ns, and the model then never locks, so lock_time reads 100 us, the length of its runs (a lower bound), and fails. The band search's inverted direction (`faults/band_direction.patch`)
+fails 195 of the logic bench's 198 cases, but the bench already misses 11 on the clean project, so signoff cannot
+count it as a catch and lists it as pending.
 
 The DTC bank fault (`faults/dtc_bank_msb.patch`, MSB switch on the smallest capacitor) failed dtc_step on its copy in
 the same run, as it must. The crossings of `make crossings` (slow and cold, fast and hot at 1.71 V, and the passives
@@ -120,9 +174,10 @@ cores. No single ngspice run took more than 18 CPU minutes.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit per block, and the top level `mimvane.spice` with its block groups |
-| benches/ | ngspice decks and scripts of the signoff benches, development benches, and the crossings configuration |
+| benches/ | ngspice decks and scripts of the signoff benches, the logic bench (`benches/logic/`), development benches, and the crossings configuration |
 | meas/ | measurements that turn waveforms into figures, each with tests in tests/ |
-| rtl/ | the DTC tracker and its d_cosim wrapper |
+| rtl/ | the control logic, the DTC tracker and its d_cosim wrapper |
+| model/ | the real-number model, its characterisation, the supply sensitivities and the jitter budget |
 | scripts/ | the d_cosim build, the RTL test and the crossings runner |
 | faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 | signoff/ | the configuration, the locked limits and the pending list |
