@@ -60,7 +60,7 @@ injection-off run beside its settling run) is taken from the machine's core coun
 
 ## Results
 
-Every figure below is from a `make check` run of `.ci/run` on a clean clone with an empty HOME on eight
+Every figure below is from a `make check` run of `.ci/run` on a clean clone of f57283d with an empty HOME on eight
 cores, through `signoff run` at the row's corners. The first table comes from the schematic (no block is drawn
 yet). The second comes from the model fitted to the schematic at each corner, or from the logic's RTL around that
 model, as its last column says. Nothing comes from an extracted layout. The last line of that run was
@@ -160,14 +160,20 @@ at the opposite extreme of the transistors) are recorded in `doc/crossings.md`, 
 
 | Figure | Value |
 |---|---|
-| Wall time of `.ci/run` on a clean clone, 8 cores | 38 min 14 s |
-| Total CPU time (user time of `time .ci/run`) | 161 CPU minutes |
-| Loop bench, typical: whole bench, settling run (4 + 25 cycles), injection-off run (4 + 10 cycles) | 1784, 853 and 377 CPU s |
-| Loop bench, slow: sum of the runs it printed before it stopped, settling run (4 + 25 cycles) | 1310 and 704 CPU s |
-| Loop bench, fast: whole bench, settling run (4 + 25 cycles) | 1648 and 1064 CPU s |
+| Wall time of `.ci/run` on a clean clone of f57283d, 8 cores | 52 min 58 s |
+| Total CPU time (user time of `time .ci/run`) | 227 CPU minutes |
+| The same, first clean-clone run of this release (17c6c59, which ended SIGNOFF FAIL on the filter fault) | 42 min 33 s, 191 CPU minutes |
+| Loop bench, typical: whole bench, characterisation, settling run (4 + 25 cycles), injection-off run (4 + 10 cycles) | 2257, 228, 1139 and 605 CPU s |
+| Loop bench, slow: characterisation and settling run, before it stopped | 217 and 990 CPU s |
+| Loop bench, fast: whole bench, characterisation, settling run | 2076, 209 and 1531 CPU s |
+| Model bench, typical, slow, fast (characterisation inside) | 359, 329 and 425 CPU s (198, 170 and 234) |
+| Faults (DTC bank, filter units, band direction) | 281 s of wall time |
 
-The total stays under the 200 CPU minutes that let CI finish within its 120-minute limit on a machine with two
-cores. No single ngspice run took more than 18 CPU minutes.
+The total is over the 200 CPU minutes that let CI finish within its 120-minute limit on a machine with two cores,
+and it stands in `signoff/pending` (key ci-cpu). The model bench and the filter fault, which reruns it at every
+corner, added about 35 CPU minutes, and the same loop decks took about 30 % more CPU time in this run than in the
+first run an hour earlier on the same machine (settling run at typical 1139 against 883 CPU s). No single ngspice run
+took more than 26 CPU minutes (the fast settling run).
 
 ## Layout of the repository
 
