@@ -34,7 +34,7 @@ from meas.noise import (  # noqa: E402
     white,
 )
 from benches.registers import code_sources  # noqa: E402
-from model.supply import Simulation, preamble  # noqa: E402
+from model.supply import Simulation, preamble, wait_all  # noqa: E402
 
 REFERENCE_HZ = 100e6
 DIVIDE = 32
@@ -340,15 +340,7 @@ def estimate(corner, folder, parameters):
 
     # Edges and kicks side by side
     kicks_deck, kicks = kick_deck(corner, folder, band)
-    runs = [Simulation(edge_deck(corner, folder)), Simulation(kicks_deck)]
-    failure = None
-    for run in runs:
-        try:
-            cpu[run.deck.stem] = run.wait()
-        except RuntimeError as error:
-            failure = failure or error
-    if failure:
-        raise failure
+    cpu.update(wait_all([Simulation(edge_deck(corner, folder)), Simulation(kicks_deck)]))
     levels = edge_levels(read_wrdata(folder / "budget_edges.txt"), corner.vreg)
 
     # Impulse sensitivity and the tank's bias points over one cycle before the first kick
@@ -369,14 +361,8 @@ def estimate(corner, folder, parameters):
     vctrl = float(np.mean(wave["v(vctrl)"][(t > before) & (t < before + period)]))
 
     # Noise at the bias points
-    runs = [Simulation(noise_deck(corner, folder, levels)), Simulation(held_deck(corner, folder, band, points, vctrl))]
-    for run in runs:
-        try:
-            cpu[run.deck.stem] = run.wait()
-        except RuntimeError as error:
-            failure = failure or error
-    if failure:
-        raise failure
+    cpu.update(wait_all([Simulation(noise_deck(corner, folder, levels)),
+                         Simulation(held_deck(corner, folder, band, points, vctrl))]))
     log = (folder / "budget_noise.log").read_text()
     found = [line for line in log.splitlines() if line.startswith("ramp_current_a")]
     if not found:

@@ -94,6 +94,20 @@ class Simulation:
         return usage.ru_utime + usage.ru_stime
 
 
+def wait_all(runs):
+    """CPU seconds of each run by deck stem, once every run has ended; then the first failure, if any, is raised."""
+    cpu = {}
+    failure = None
+    for run in runs:
+        try:
+            cpu[run.deck.stem] = run.wait()
+        except RuntimeError as error:
+            failure = failure or error
+    if failure:
+        raise failure
+    return cpu
+
+
 def preamble(corner, title):
     needed = ((corner.header, "the corner's header"), (corner.netlist, "the cells' netlist"), (TOP, "the top level"))
     for path, what in needed:
