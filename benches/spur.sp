@@ -9,10 +9,11 @@ Xbias vcm nbias pbias vreg 0 bias
 Cwnbias nbias 0 20f
 Cwvcm vcm 0 20f
 
-* sampling group as wired in the IP, sine from 50 ohm
+* sampling group as wired in the IP, 1.2 Vpp sine from 50 ohm
 * The sine rises through zero at every multiple of the period, where selpulse falls, so the
-* samplers settle VCTRL near the middle of the hold range.
-Vsine sine 0 sin(0 0.5 {1/period} 0 0 0)
+* samplers settle VCTRL near the middle of the hold range. The largest input gives the steepest
+* ref_s, the largest type-I gain and so the largest kick.
+Vsine sine 0 sin(0 0.6 {1/period} 0 0 0)
 Rsine sine ref_in 50
 Xs ref_in ref_s refclk selpulse calpulse ph share_pll vctrl share_cal vct_cal vcm vreg 0 mimvane_sampling
 Cwrefclk refclk 0 25f
@@ -95,6 +96,7 @@ option method=trap
 tran 5p 120n 0 20p
 let vhalf = v(vreg)[0]/2
 meas tran vlock avg v(vctrl) from=80n to=120n
+meas tran vcm_level avg v(vcm) from=80n to=120n
 meas tran gate_fall when v(xinj.g)=vhalf fall=1
 meas tran gate_rise when v(xinj.g)=vhalf rise=1 from=5n
 let delay = (gate_fall + gate_rise)/2 - 5n
@@ -103,10 +105,11 @@ let delay_ps = delay*1e12
 let logic_level = v(off_src)[0]
 set logic_level = "$&logic_level"
 set locked = "$&vlock"
+set vcm_level = "$&vcm_level"
 set injector_delay = "$&delay"
 set trig_level = "$&level"
 echo "injector_delay_ps = $&delay_ps"
-wrdata samplers.dat v(vctrl) v(share_pll) v(vreg) v(vcm)
+wrdata samplers.dat v(vctrl) v(share_pll) v(vreg) v(vcm) v(ref_s)
 destroy all
 
 * band nearest 32 times the reference at the locked voltage
@@ -154,13 +157,17 @@ alter vband1 dc = $&level1
 alter vband0 dc = $&level0
 destroy all
 
-* oscillator gain, 20 mV either side of the locked voltage
-let vlow = $locked - 0.02
+* oscillator gain over the hold range in this band
+foreach offset -0.32 -0.16 0 0.16 0.32
+  let vhold = $vcm_level + $offset
+  alter vforce dc = $&vhold
+  tran 1p 12n 0 5p
+  wrdata hold_v{$offset}.dat v(tp) v(tn) v(vctrl) v(vcm) v(band3) v(band2) v(band1) v(band0)
+  destroy all
+end
+
+* the kicks' reference run, 20 mV above the locked voltage
 let vhigh = $locked + 0.02
-alter vforce dc = $&vlow
-tran 1p 12n 0 5p
-wrdata osc_low.dat v(tp) v(tn) v(vctrl) v(xinj.g) v(trig)
-destroy all
 alter vforce dc = $&vhigh
 tran 1p 12n 0 5p
 let difference = v(tp) - v(tn)

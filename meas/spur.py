@@ -22,6 +22,13 @@ MIN_CYCLES = 10
 MIN_STEP_V = 0.005
 FLOOR = 1e-12
 
+# hold range and reference slope
+HOLD_OFFSETS = ("-0.32", "-0.16", "0", "0.16", "0.32")
+HOLD_TOLERANCE_V = 0.01
+SLOPE_CYCLES = 4
+MIN_AMPLITUDE_V = 0.1
+MAX_FIT_RESIDUAL = 0.1
+
 # band probes
 PROBE_BANDS = (4, 12)
 PROBE_WINDOW_S = (3e-9, 6e-9)
@@ -59,18 +66,74 @@ def frequency(t, difference, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def gain(low, high, window=GAIN_WINDOW_S):
-    """Oscillator gain in Hz/V and the mean control voltage from the runs at two control voltages."""
-    points = []
-    for run in (low, high):
-        t = run["time"]
-        inside = (t >= window[0]) & (t <= window[1])
-        points.append((float(np.mean(run["v(vctrl)"][inside])),
-                       frequency(t, run["v(tp)"] - run["v(tn)"], *window)))
-    (v_low, f_low), (v_high, f_high) = points
-    if v_high - v_low < MIN_STEP_V:
-        raise ValueError(f"control voltages {v_low:.4f} and {v_high:.4f} V are too close for a gain")
-    return (f_high - f_low) / (v_high - v_low), (v_low + v_high) / 2, (f_low + f_high) / 2
+def operating_point(run, window=GAIN_WINDOW_S):
+    """Mean VCTRL, mean VCM and frequency of an oscillator run over the gain window."""
+    t = run["time"]
+    inside = (t >= window[0]) & (t <= window[1])
+    return (float(np.mean(run["v(vctrl)"][inside])), float(np.mean(run["v(vcm)"][inside])),
+            frequency(t, run["v(tp)"] - run["v(tn)"], *window))
+
+
+def hold_gain(points, offsets=HOLD_OFFSETS, tolerance=HOLD_TOLERANCE_V):
+    """Largest oscillator gain over the hold range, in Hz/V, and the gain at every point.
+
+    points are (vctrl, vcm, frequency) of runs at the hold offsets from VCM. The gain at each
+    point is the slope of a parabola through it and its two neighbours, so the ends of the range
+    get their own slope rather than that of the segment next to them.
+    """
+    if len(points) != len(offsets):
+        raise ValueError(f"{len(points)} hold runs, need {len(offsets)}")
+    vctrl, vcm, hertz = (np.array(column, dtype=float) for column in zip(*points))
+    if not np.all(np.isfinite(vctrl + vcm + hertz)):
+        raise ValueError("a hold run has a non-finite operating point")
+    error = np.abs(vctrl - vcm - np.array([float(offset) for offset in offsets]))
+    if error.max() > tolerance:
+        raise ValueError(f"a hold run sits {error.max() * 1e3:.1f} mV from its place in the hold range")
+    if np.any(np.diff(vctrl) < MIN_STEP_V):
+        raise ValueError("the hold runs' control voltages do not rise in steps")
+    gains = np.gradient(hertz, vctrl, edge_order=2)
+    if not (np.all(gains > 0) or np.all(gains < 0)):
+        raise ValueError("the oscillator's gain changes sign over the hold range")
+    return float(np.max(np.abs(gains))), gains
+
+
+def reference_slope(t, v, fref=REFERENCE_HZ, cycles=SLOPE_CYCLES):
+    """Slope of ref_s at its crossing in V/s, from a sine of the reference frequency fitted to the last cycles."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    span = cycles / fref
+    if t.size < 2 or t[-1] - t[0] < span:
+        raise ValueError(f"the run covers {t[-1] - t[0]:.3g} s, need {span:.3g} s")
+    grid = np.linspace(t[-1] - span, t[-1], RESAMPLE_POINTS, endpoint=False)
+    samples = np.interp(grid, t, v)
+    phase = 2 * math.pi * fref * grid
+    basis = np.column_stack([np.ones_like(grid), np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    amplitude = math.hypot(coefficients[1], coefficients[2])
+    if amplitude < MIN_AMPLITUDE_V:
+        raise ValueError(f"ref_s swings {amplitude:.3g} V, too little for a sine")
+    residual = float(np.sqrt(np.mean((samples - basis @ coefficients) ** 2)))
+    if residual > MAX_FIT_RESIDUAL * amplitude:
+        raise ValueError(f"ref_s is {residual / amplitude:.2f} of its amplitude off a sine")
+    return 2 * math.pi * fref * amplitude
+
+
+def loop_gain(kvco, slope, fosc, fref=REFERENCE_HZ):
+    """Share of a timing error that the type-I path removes in one reference period: Kvco S Tref / fosc."""
+    return abs(kvco) * slope / (fref * fosc)
+
+
+def equilibrium_kick(strength, loop, offset=OFFSET_S):
+    """Crossing shift of each pulse in lock, in s, for an injection `offset` off the loop's crossing.
+
+    The injection (strength per pulse) and the type-I path (loop per period) pull against each
+    other, and the crossing settles where each pulse takes back what the loop moves it in one period.
+    """
+    if not 0 < strength <= 1:
+        raise ValueError(f"injection strength {strength:.3g} is outside (0, 1]")
+    if not 0 < loop <= 1:
+        raise ValueError(f"loop gain {loop:.3g} is outside (0, 1]")
+    return strength * loop * offset / (strength + loop - strength * loop)
 
 
 def pulse_edges(run):
@@ -216,7 +279,7 @@ def dbc(amplitude):
 def spur(kvco, ripple_ref, ripple_half, dphi, fref=REFERENCE_HZ):
     """Sidebands at fref and fref/2 in dBc and the worse of the two.
 
-    dphi is the larger kick of the two offsets. At fref the ripple's FM and the kick's PM are
+    dphi is the phase each pulse moves in lock. At fref the ripple's FM and the kick's PM are
     added in amplitude, as if in phase.
     """
     at_ref = fm_sideband(kvco, ripple_ref, fref) + kick_sideband(dphi)
@@ -232,19 +295,20 @@ def spur(kvco, ripple_ref, ripple_half, dphi, fref=REFERENCE_HZ):
 
 def figures(directory):
     directory = Path(directory)
+    holds = [f"hold_v{offset}" for offset in HOLD_OFFSETS]
     runs = {name: read_wrdata(directory / f"{name}.dat") for name in
-            ("samplers", "band_probe_4", "band_probe_12", "osc_low", "osc_high", "osc_kick", "osc_kick_before")}
+            ["samplers", "band_probe_4", "band_probe_12", "osc_high", "osc_kick", "osc_kick_before"] + holds}
     oscillator = ("v(tp)", "v(tn)", "v(vctrl)", "v(xinj.g)", "v(trig)")
     pins = tuple(f"v(band{bit})" for bit in range(4))
     needs = {
-        "samplers": ("v(vctrl)",),
+        "samplers": ("v(vctrl)", "v(ref_s)"),
         "band_probe_4": ("v(tp)", "v(tn)") + pins,
         "band_probe_12": ("v(tp)", "v(tn)") + pins,
-        "osc_low": oscillator,
         "osc_high": oscillator + pins,
         "osc_kick": oscillator,
         "osc_kick_before": oscillator,
     }
+    needs.update({name: ("v(tp)", "v(tn)", "v(vctrl)", "v(vcm)") + pins for name in holds})
     for name, vectors in needs.items():
         for vector in vectors:
             if vector not in runs[name]:
@@ -262,39 +326,49 @@ def figures(directory):
     position = min(max(band_position(f_probe_low, f_probe_high, target), 0.0), 15.0)
     if abs(band - position) > 0.55:
         raise ValueError(f"the runs used band {band}, the probes give band {position:.2f}")
+    for name in holds:
+        if band_code(runs[name]) != band:
+            raise ValueError(f"{name} ran in band {band_code(runs[name])}, not {band}")
 
     samplers = runs["samplers"]
     ripple_ref, ripple_half = ripple(samplers["time"], samplers["v(vctrl)"])
-    kvco, vcontrol, f0 = gain(runs["osc_low"], runs["osc_high"])
+    slope = reference_slope(samplers["time"], samplers["v(ref_s)"])
+    kvco, gains = hold_gain([operating_point(runs[name]) for name in holds])
+    f0 = frequency(runs["osc_high"]["time"], runs["osc_high"]["v(tp)"] - runs["osc_high"]["v(tn)"], *GAIN_WINDOW_S)
     if abs(f0 - target) > BAND_TOLERANCE_HZ:
         raise ValueError(f"band {band} runs at {f0 / 1e9:.4f} GHz, too far from {target / 1e9:.4f} GHz")
     _, strength_after, landed_after, width = kick(runs["osc_high"], runs["osc_kick"], f0, OFFSET_S)
     _, strength_before, landed_before, _ = kick(runs["osc_high"], runs["osc_kick_before"], f0, -OFFSET_S)
     shift, centre, strength = kick_at_offset((landed_after, strength_after * landed_after),
                                    (landed_before, strength_before * landed_before))
-    dphi = 2 * math.pi * f0 * shift
+
+    # In lock the oscillator runs at exactly 32 fref. The ripple's FM takes the largest gain too, as a bound.
+    loop = loop_gain(kvco, slope, target)
+    settled = equilibrium_kick(strength, loop)
+    dphi = 2 * math.pi * target * settled
     result = spur(kvco, ripple_ref, ripple_half, dphi)
-    # the same 8 ps counted from where the pulse acts rather than from its half-swing centre
-    centred = spur(kvco, ripple_ref, ripple_half, 2 * math.pi * f0 * strength * OFFSET_S)
     window = samplers["time"] >= samplers["time"][-1] - RIPPLE_CYCLES / REFERENCE_HZ
     result.update({
-        "centred_dbc": centred["ref_dbc"],
+        "injection_strength": strength,
+        "loop_gain": loop,
+        "kvco_largest_mhz_v": kvco / 1e6,
+        "kvco_hold_low_mhz_v": gains[0] / 1e6,
+        "kvco_hold_high_mhz_v": gains[-1] / 1e6,
+        "ref_s_slope_mv_ps": slope * 1e-9,
+        "kick_ps": settled * 1e12,
+        "kick_mrad": dphi * 1e3,
+        "kick_stiff_ps": abs(shift) * 1e12,
         "ripple_fref_mv": ripple_ref * 1e3,
         "ripple_half_mv": ripple_half * 1e3,
         "vctrl_locked_v": float(np.mean(samplers["v(vctrl)"][window])),
-        "vctrl_gain_v": vcontrol,
-        "kvco_mhz_v": kvco / 1e6,
         "band": band,
         "frequency_ghz": f0 / 1e9,
-        "injection_strength": strength,
         "injection_strength_after": strength_after,
         "injection_strength_before": strength_before,
         "kick_landed_after_ps": landed_after * 1e12,
         "kick_landed_before_ps": landed_before * 1e12,
         "kick_width_ps": width * 1e12,
         "kick_centre_ps": centre * 1e12,
-        "kick_shift_ps": abs(shift) * 1e12,
-        "kick_mrad": abs(dphi) * 1e3,
     })
     return result
 

@@ -9,6 +9,8 @@ from meas import spur
 
 CASES = Path(__file__).parent / "cases"
 F0 = 3.2e9
+VCM = 0.75
+HOLD = (-0.32, -0.16, 0.0, 0.16, 0.32)
 
 
 def oscillator(frequency=F0, vctrl=0.75, shift_s=0.0, shift_after=None, pulse_at=None, stop=12e-9,
@@ -28,7 +30,7 @@ def oscillator(frequency=F0, vctrl=0.75, shift_s=0.0, shift_after=None, pulse_at
         rise = pulse_at - 400e-12
         trig = 1.5 * np.clip(np.minimum(t - rise, rise + trigger_s - t) / 30e-12 + 0.5, 0.0, 1.0)
     run = {"time": t, "v(tp)": 1.5 + wave, "v(tn)": 1.5 - wave, "v(vctrl)": np.full_like(t, vctrl),
-           "v(xinj.g)": gate, "v(trig)": trig}
+           "v(vcm)": np.full_like(t, VCM), "v(xinj.g)": gate, "v(trig)": trig}
     run.update(pins(band, t))
     return run
 
@@ -51,11 +53,16 @@ def band_frequency(band, f_first=3.0e9, band_first=4, f_second=3.2e9, band_secon
     return (f_first ** -2 + slope * (band - band_first)) ** -0.5
 
 
-def samplers(ref_mv=2.0, half_mv=0.5, drift_mv_per_ns=0.3, stop=120e-9):
+def samplers(ref_mv=2.0, half_mv=0.5, drift_mv_per_ns=0.3, stop=120e-9, sine_v=0.6):
     t = np.arange(0.0, stop, 10e-12)
     v = (0.75 + ref_mv * 1e-3 * np.sin(2 * np.pi * 100e6 * t + 0.4)
          + half_mv * 1e-3 * np.cos(2 * np.pi * 50e6 * t) + drift_mv_per_ns * 1e-3 * t / 1e-9)
-    return {"time": t, "v(vctrl)": v}
+    return {"time": t, "v(vctrl)": v, "v(ref_s)": 0.63 + sine_v * np.sin(2 * np.pi * 100e6 * t - 0.3)}
+
+
+def tuning(offset, centre_hz=3.2e9, gain=80e6, curve=40e6):
+    """Frequency at VCM + offset: gain at VCM and curve in Hz/V^2, so the gain is gain + 2 curve offset."""
+    return centre_hz + gain * offset + curve * offset ** 2
 
 
 def write(path, data):
@@ -118,24 +125,90 @@ def test_kick_and_ripple_add_at_fref():
     assert result["kick_dbc"] == pytest.approx(-60.0, abs=0.01)
 
 
-def test_gain_from_two_runs():
-    low = oscillator(frequency=3.195e9, vctrl=0.73)
-    high = oscillator(frequency=3.205e9, vctrl=0.77)
-    kvco, vcontrol, f0 = spur.gain(low, high)
-    assert kvco == pytest.approx(250e6, rel=1e-3)
-    assert vcontrol == pytest.approx(0.75)
-    assert f0 == pytest.approx(3.2e9, rel=1e-5)
+def hold_points(curve=40e6, gain=80e6, offsets=HOLD):
+    return [spur.operating_point(oscillator(frequency=tuning(offset, gain=gain, curve=curve), vctrl=VCM + offset))
+            for offset in offsets]
 
 
-def test_gain_sign_follows_the_runs():
-    low = oscillator(frequency=3.205e9, vctrl=0.73)
-    high = oscillator(frequency=3.195e9, vctrl=0.77)
-    assert spur.gain(low, high)[0] == pytest.approx(-250e6, rel=1e-3)
+@pytest.mark.parametrize("curve", [40e6, -40e6])
+def test_hold_gain_takes_the_steeper_end_both_orders(curve):
+    # 80 MHz/V at VCM and 2 x 40 MHz/V^2 x 0.32 V more at one end: 105.6 MHz/V, not the
+    # 99.2 MHz/V of the end segment
+    kvco, gains = spur.hold_gain(hold_points(curve=curve))
+    assert kvco == pytest.approx(105.6e6, rel=2e-3)
+    steep = -1 if curve > 0 else 0
+    assert gains[steep] == pytest.approx(105.6e6, rel=2e-3)
+    assert gains[2] == pytest.approx(80e6, rel=2e-3)
 
 
-def test_gain_equal_controls_raise():
+def test_hold_gain_falling_tuning_is_a_magnitude():
+    kvco, gains = spur.hold_gain(hold_points(gain=-80e6, curve=-40e6))
+    assert kvco == pytest.approx(105.6e6, rel=2e-3)
+    assert np.all(gains < 0)
+
+
+def test_hold_gain_off_the_hold_range_raises():
+    with pytest.raises(ValueError, match="hold range"):
+        spur.hold_gain(hold_points(offsets=(-0.16, -0.08, 0.0, 0.08, 0.16)))
+
+
+def test_hold_gain_missing_point_raises():
     with pytest.raises(ValueError):
-        spur.gain(oscillator(vctrl=0.75), oscillator(vctrl=0.751))
+        spur.hold_gain(hold_points()[:4])
+
+
+def test_hold_gain_sign_change_raises():
+    with pytest.raises(ValueError, match="sign"):
+        spur.hold_gain(hold_points(gain=10e6, curve=200e6))
+
+
+def test_reference_slope_of_a_known_sine():
+    # 0.6 V at 100 MHz: 2 pi x 1e8 x 0.6 = 0.377 mV/ps
+    data = samplers()
+    assert spur.reference_slope(data["time"], data["v(ref_s)"]) == pytest.approx(3.7699e8, rel=1e-3)
+    data = samplers(sine_v=0.3)
+    assert spur.reference_slope(data["time"], data["v(ref_s)"]) == pytest.approx(1.885e8, rel=1e-3)
+
+
+def test_reference_slope_flat_or_short_raises():
+    data = samplers(sine_v=0.0)
+    with pytest.raises(ValueError):
+        spur.reference_slope(data["time"], data["v(ref_s)"])
+    data = samplers(stop=30e-9)
+    with pytest.raises(ValueError):
+        spur.reference_slope(data["time"], data["v(ref_s)"])
+
+
+def test_reference_slope_not_a_sine_raises():
+    data = samplers()
+    square = 0.63 + 0.6 * np.sign(np.sin(2 * np.pi * 100e6 * data["time"]))
+    with pytest.raises(ValueError, match="sine"):
+        spur.reference_slope(data["time"], square)
+
+
+def test_loop_gain_known_value():
+    # 100 MHz/V, 0.377 mV/ps, 10 ns over 3.2 GHz
+    assert spur.loop_gain(100e6, 3.7699e8, 3.2e9) == pytest.approx(0.11781, rel=1e-4)
+    assert spur.loop_gain(-100e6, 3.7699e8, 3.2e9) == pytest.approx(0.11781, rel=1e-4)
+
+
+def test_equilibrium_kick_known_value():
+    # 0.45 x 0.095 x 8 ps / (0.45 + 0.095 - 0.45 x 0.095)
+    assert spur.equilibrium_kick(0.45, 0.095) == pytest.approx(0.681e-12, abs=0.01e-12)
+    assert spur.equilibrium_kick(0.45, 0.095, 4e-12) == pytest.approx(0.3405e-12, abs=0.005e-12)
+
+
+def test_equilibrium_kick_limits():
+    # a stiff loop leaves the whole offset to the injection, a stiff injection gives K D
+    assert spur.equilibrium_kick(0.45, 1.0) == pytest.approx(0.45 * 8e-12)
+    assert spur.equilibrium_kick(1.0, 0.095) == pytest.approx(0.095 * 8e-12)
+
+
+@pytest.mark.parametrize("strength, loop", [(0.0, 0.1), (-0.4, 0.1), (1.2, 0.1), (0.4, 0.0), (0.4, -0.1),
+                                            (0.4, float("nan")), (float("nan"), 0.1)])
+def test_equilibrium_kick_outside_range_raises(strength, loop):
+    with pytest.raises(ValueError):
+        spur.equilibrium_kick(strength, loop)
 
 
 def test_kick_strength_and_phase():
@@ -252,11 +325,13 @@ def test_band_code_from_pins():
     assert spur.band_code(pins(6, t)) == 6
 
 
-def bench_folder(folder, band=9, shift_after_s=2e-12, shift_before_s=-3e-12, f0=3.2e9):
+def bench_folder(folder, band=9, shift_after_s=2e-12, shift_before_s=-3e-12, f0=3.2e9, curve=40e6):
     write(folder / "samplers.dat", samplers())
     write(folder / "band_probe_4.dat", probe(4, band_frequency(4)))
     write(folder / "band_probe_12.dat", probe(12, band_frequency(12)))
-    write(folder / "osc_low.dat", oscillator(frequency=f0 - 5e6, vctrl=0.73, band=band))
+    for offset, name in zip(HOLD, spur.HOLD_OFFSETS):
+        write(folder / f"hold_v{name}.dat", oscillator(frequency=tuning(offset, centre_hz=f0, curve=curve),
+                                                      vctrl=VCM + offset, band=band))
     write(folder / "osc_high.dat", oscillator(frequency=f0 + 5e6, vctrl=0.77, band=band))
     crossing = 27 / (f0 + 5e6)
     for name, pulse, shift in (("osc_kick", crossing + 8e-12, shift_after_s),
@@ -268,25 +343,37 @@ def bench_folder(folder, band=9, shift_after_s=2e-12, shift_before_s=-3e-12, f0=
 def test_figures_from_a_folder(tmp_path):
     bench_folder(tmp_path)
     result = spur.figures(tmp_path)
-    assert result["kvco_mhz_v"] == pytest.approx(250, rel=1e-3)
+    assert result["kvco_largest_mhz_v"] == pytest.approx(105.6, rel=2e-3)
+    assert result["ref_s_slope_mv_ps"] == pytest.approx(0.37699, rel=1e-3)
     assert result["ripple_fref_mv"] == pytest.approx(2.0, rel=0.02)
     assert result["band"] == 9
     assert result["injection_strength"] == pytest.approx(5e-12 / 16e-12, rel=0.03)
     assert result["injection_strength_after"] == pytest.approx(0.25, rel=0.03)
     assert result["injection_strength_before"] == pytest.approx(0.375, rel=0.03)
-    assert result["kick_mrad"] == pytest.approx(2 * math.pi * 3.2e9 * 3e-12 * 1e3, rel=0.03)
+    # K = 105.6 MHz/V x 0.377 mV/ps x 10 ns / 3.2 GHz, kick = 0.3125 K 8 ps / (0.3125 + K - 0.3125 K)
+    assert result["loop_gain"] == pytest.approx(0.12441, rel=3e-3)
+    assert result["kick_ps"] == pytest.approx(0.7814, abs=0.02)
+    assert result["kick_stiff_ps"] == pytest.approx(3.0, rel=0.03)
+    assert result["kick_dbc"] == pytest.approx(20 * math.log10(3.2e9 * 0.7814e-12), abs=0.2)
+    # plus 2 mV of ripple at 105.6 MHz/V and 100 MHz
+    assert result["ref_dbc"] == pytest.approx(20 * math.log10(3.2e9 * 0.7814e-12 + 1.056e-3), abs=0.2)
     assert result["ref_dbc"] == pytest.approx(max(result["fref_dbc"], result["half_dbc"]))
-    # 5/16 of 8 ps at 3.2 GHz, plus 2 mV at 250 MHz/V and 100 MHz
-    assert result["centred_dbc"] == pytest.approx(20 * math.log10(3.2e9 * 2.5e-12 + 2.5e-3), abs=0.3)
 
 
-def test_figures_take_the_larger_kick_both_orders(tmp_path):
-    # 3 ps is 9.5 dB above 1 ps, and each sideband of a sawtooth is dphi/(2 pi)
-    for after, before in ((1e-12, -3e-12), (3e-12, -1e-12)):
-        bench_folder(tmp_path, shift_after_s=after, shift_before_s=before)
-        result = spur.figures(tmp_path)
-        assert result["kick_mrad"] == pytest.approx(2 * math.pi * 3.2e9 * 3e-12 * 1e3, rel=0.03)
-        assert result["kick_dbc"] == pytest.approx(20 * math.log10(3.2e9 * 3e-12), abs=0.3)
+@pytest.mark.parametrize("curve", [40e6, -40e6])
+def test_figures_take_the_largest_gain_both_orders(tmp_path, curve):
+    bench_folder(tmp_path, curve=curve)
+    result = spur.figures(tmp_path)
+    assert result["kvco_largest_mhz_v"] == pytest.approx(105.6, rel=2e-3)
+    assert result["kick_ps"] == pytest.approx(0.7814, abs=0.02)
+
+
+def test_figures_kick_follows_the_strength(tmp_path):
+    # 4 and 6 ps at 8 ps either side: a strength of 0.625
+    bench_folder(tmp_path, shift_after_s=4e-12, shift_before_s=-6e-12)
+    result = spur.figures(tmp_path)
+    assert result["injection_strength"] == pytest.approx(0.625, rel=0.03)
+    assert result["kick_ps"] == pytest.approx(0.625 * 0.12441 * 8 / (0.625 + 0.12441 - 0.625 * 0.12441), abs=0.02)
 
 
 def test_figures_band_near_half_way_accepted(tmp_path):
@@ -312,7 +399,7 @@ def test_figures_far_from_the_target_raise(tmp_path):
         spur.figures(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["osc_kick", "osc_kick_before", "band_probe_12"])
+@pytest.mark.parametrize("name", ["osc_kick", "osc_kick_before", "band_probe_12", "hold_v0.32", "hold_v-0.32"])
 def test_missing_run_raises(tmp_path, name):
     bench_folder(tmp_path)
     (tmp_path / f"{name}.dat").unlink()
@@ -334,4 +421,36 @@ def test_missing_vector_raises(tmp_path, vector):
     del data[vector]
     write(tmp_path / "osc_high.dat", data)
     with pytest.raises(ValueError, match="missing"):
+        spur.figures(tmp_path)
+
+
+def test_missing_reference_sine_raises(tmp_path):
+    bench_folder(tmp_path)
+    data = samplers()
+    del data["v(ref_s)"]
+    write(tmp_path / "samplers.dat", data)
+    with pytest.raises(ValueError, match="missing"):
+        spur.figures(tmp_path)
+
+
+def test_hold_run_without_vcm_raises(tmp_path):
+    bench_folder(tmp_path)
+    data = oscillator(frequency=tuning(0.16), vctrl=VCM + 0.16)
+    del data["v(vcm)"]
+    write(tmp_path / "hold_v0.16.dat", data)
+    with pytest.raises(ValueError, match="missing"):
+        spur.figures(tmp_path)
+
+
+def test_hold_run_in_another_band_raises(tmp_path):
+    bench_folder(tmp_path)
+    write(tmp_path / "hold_v0.16.dat", oscillator(frequency=tuning(0.16), vctrl=VCM + 0.16, band=8))
+    with pytest.raises(ValueError, match="band"):
+        spur.figures(tmp_path)
+
+
+def test_garbled_hold_run_raises(tmp_path):
+    bench_folder(tmp_path)
+    shutil.copy(CASES / "osc_garbled.dat", tmp_path / "hold_v0.dat")
+    with pytest.raises(ValueError):
         spur.figures(tmp_path)
