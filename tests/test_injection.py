@@ -1,0 +1,272 @@
+import numpy as np
+import pytest
+
+from meas import injection
+
+F0 = 3.2e9
+PERIOD = 1 / F0
+REFERENCE = 10e-9
+VREG = 1.5
+STEP = 0.25e-12
+
+
+def tank(stop=40e-9, shift=0.0, shift_at=None, noise=0.0, seed=1):
+    """0.8 V sine at 3.2 GHz rising through zero at every n / F0, moved shift later after shift_at."""
+    t = np.arange(0.0, stop, STEP)
+    delay = np.zeros_like(t) if shift_at is None else np.where(t > shift_at, shift, 0.0)
+    wave = 0.8 * np.sin(2 * np.pi * F0 * (t - delay))
+    if noise:
+        wave += np.random.default_rng(seed).normal(0.0, noise, t.size)
+    return t, wave
+
+
+def gate(t, centres, width=40e-12, edge=10e-12):
+    """PMOS switch gate at VREG, pulled to ground for `width` at half swing around each centre."""
+    level = np.full_like(t, VREG)
+    for centre in centres:
+        level = np.minimum(level, VREG * np.clip((abs(t - centre) - width / 2) / edge + 0.5, 0.0, 1.0))
+    return level
+
+
+def test_pulse_centres_known():
+    t = np.arange(0.0, 30e-9, STEP)
+    centres = [1.2345e-9 + k * REFERENCE for k in range(3)]
+    found = injection.pulse_centres(t, gate(t, centres), VREG / 2)
+    assert found == pytest.approx(centres, abs=0.01e-12)
+
+
+def test_pulse_centres_of_an_asymmetric_pulse():
+    # fall at 1.0 ns and rise at 1.06 ns at half swing: centre 1.03 ns
+    t = np.arange(0.0, 3e-9, STEP)
+    level = np.where((t > 1e-9) & (t < 1.06e-9), 0.0, VREG)
+    assert injection.pulse_centres(t, level, VREG / 2) == pytest.approx([1.03e-9], abs=0.3e-12)
+
+
+def test_pulse_centres_drop_cut_pulses():
+    t = np.arange(0.0, 30e-9, STEP)
+    # cut at the start, whole, cut at the end
+    level = gate(t, [0.0, 12e-9, 30e-9 - 5e-12])
+    assert injection.pulse_centres(t, level, VREG / 2) == pytest.approx([12e-9], abs=0.01e-12)
+
+
+def test_pulse_centres_without_pulse_raise():
+    t = np.arange(0.0, 3e-9, STEP)
+    with pytest.raises(ValueError):
+        injection.pulse_centres(t, np.full_like(t, VREG), VREG / 2)
+
+
+@pytest.mark.parametrize("bad", ["empty", "nan", "order", "missing", "length"])
+def test_pulse_centres_bad_input_raises(bad):
+    t = np.arange(0.0, 3e-9, STEP)
+    level = gate(t, [1e-9])
+    if bad == "empty":
+        t, level = [], []
+    elif bad == "nan":
+        level[100] = np.nan
+    elif bad == "order":
+        t[[10, 11]] = t[[11, 10]]
+    elif bad == "missing":
+        level = None
+    else:
+        level = level[:-1]
+    with pytest.raises(ValueError):
+        injection.pulse_centres(t, level, VREG / 2)
+
+
+def test_tank_crossings_known():
+    t, wave = tank(stop=5e-9)
+    rising, falling = injection.tank_crossings(t, wave)
+    assert rising == pytest.approx(np.arange(1, 16) * PERIOD, abs=0.01e-12)
+    assert falling == pytest.approx((np.arange(0, 16) + 0.5) * PERIOD, abs=0.01e-12)
+
+
+def test_tank_crossings_not_doubled_by_noise():
+    t, wave = tank(stop=4.9e-9, noise=0.01)
+    bare = injection.tank_crossings(t, wave, hysteresis=0.0)
+    rising, falling = injection.tank_crossings(t, wave)
+    assert len(bare[0]) > 15
+    assert len(rising) == 15
+    assert len(falling) == 16
+    assert rising == pytest.approx(np.arange(1, 16) * PERIOD, abs=1.5e-12)
+
+
+def test_tank_crossings_of_a_still_tank_raise():
+    t = np.arange(0.0, 1e-9, STEP)
+    with pytest.raises(ValueError):
+        injection.tank_crossings(t, np.full_like(t, 0.01))
+
+
+def test_selected_crossings_pick_the_sign_given():
+    t, wave = tank()
+    rising, falling = injection.tank_crossings(t, wave)
+    # SELPULSE 277 ps after falling crossings 20.5 and 52.5, the delay known as 240 ps
+    falls = np.array([20.5, 52.5]) * PERIOD + 277e-12
+    assert injection.selected_crossings(falls, falling, 240e-12) == pytest.approx(
+        np.array([20.5, 52.5]) * PERIOD, abs=0.01e-12)
+    # and after rising crossings 20 and 52, with the delay known as 320 ps
+    falls = np.array([20, 52]) * PERIOD + 277e-12
+    assert injection.selected_crossings(falls, rising, 320e-12) == pytest.approx(
+        np.array([20, 52]) * PERIOD, abs=0.01e-12)
+
+
+def test_selected_crossings_wrong_delay_raises():
+    t, wave = tank()
+    rising, _ = injection.tank_crossings(t, wave)
+    falls = np.array([20.5]) * PERIOD + 277e-12
+    with pytest.raises(ValueError, match="path delay"):
+        injection.selected_crossings(falls, rising, 277e-12)
+    with pytest.raises(ValueError):
+        injection.selected_crossings([], rising, 277e-12)
+
+
+def test_injection_offsets_signs():
+    selected = np.array([10, 42, 74]) * PERIOD
+    centres = selected + np.array([-8e-12, 3e-12, 0.0])
+    assert injection.injection_offsets(centres, selected) == pytest.approx([8e-12, -3e-12, 0.0], abs=1e-18)
+
+
+def test_injection_offsets_cycle_without_crossing_raises():
+    selected = np.array([10, 42, 74]) * PERIOD
+    centres = np.array([10, 42 + 0.6, 74]) * PERIOD
+    with pytest.raises(ValueError, match="cycle 1"):
+        injection.injection_offsets(centres, selected)
+
+
+def test_injection_offsets_missing_input_raises():
+    with pytest.raises(ValueError):
+        injection.injection_offsets(None, [1e-9])
+    with pytest.raises(ValueError):
+        injection.injection_offsets([1e-9, np.inf], [1e-9])
+
+
+def locked_pulses(offset, cycles=12):
+    """Pulse centres `offset` after rising crossing 10 of every reference cycle (32 tank periods)."""
+    return np.array([(10 + 32 * k) * PERIOD + offset for k in range(cycles)])
+
+
+def test_held_sign_on_the_selected_crossing():
+    t, wave = tank(stop=130e-9)
+    rising, falling = injection.tank_crossings(t, wave)
+    signs, held = injection.held_sign(locked_pulses(23e-12), rising, falling, 1)
+    assert np.all(signs == 1)
+    assert held
+
+
+def test_held_sign_of_the_other_crossing_fails():
+    # pulses 23 ps after the rising crossing while SELPULSE marks the falling one
+    t, wave = tank(stop=130e-9)
+    rising, falling = injection.tank_crossings(t, wave)
+    signs, held = injection.held_sign(locked_pulses(23e-12), rising, falling, -1)
+    assert np.all(signs == 1)
+    assert not held
+    signs, held = injection.held_sign(locked_pulses(PERIOD / 2 - 10e-12), rising, falling, -1)
+    assert np.all(signs == -1)
+    assert held
+
+
+def test_held_sign_looks_at_the_last_ten_cycles():
+    # two early pulses on the falling crossing, then ten on the rising one: held; and the reverse
+    t, wave = tank(stop=130e-9)
+    rising, falling = injection.tank_crossings(t, wave)
+    pulses = locked_pulses(5e-12)
+    early = pulses.copy()
+    early[:2] += PERIOD / 2
+    assert injection.held_sign(early, rising, falling, 1)[1]
+    late = pulses.copy()
+    late[2:] += PERIOD / 2
+    assert not injection.held_sign(late, rising, falling, 1)[1]
+
+
+def test_held_sign_tie_fails_and_short_run_raises():
+    t, wave = tank(stop=130e-9)
+    rising, falling = injection.tank_crossings(t, wave)
+    pulses = locked_pulses(5e-12)
+    pulses[-5:] += PERIOD / 2
+    assert not injection.held_sign(pulses, rising, falling, 1)[1]
+    with pytest.raises(ValueError):
+        injection.held_sign(pulses[:9], rising, falling, 1)
+    with pytest.raises(ValueError):
+        injection.held_sign(pulses, rising, falling, 0)
+
+
+def test_captured_quarter_period():
+    assert injection.captured(-70e-12, PERIOD)
+    assert injection.captured(70e-12, PERIOD)
+    assert not injection.captured(-85e-12, PERIOD)
+    assert not injection.captured(85e-12, PERIOD)
+    with pytest.raises(ValueError):
+        injection.captured(np.nan, PERIOD)
+    with pytest.raises(ValueError):
+        injection.captured(10e-12, 0.0)
+
+
+@pytest.mark.parametrize("shift", [2e-12, -3.5e-12, 0.0])
+def test_kicks_recover_a_phase_step(shift):
+    centres = locked_pulses(23e-12, cycles=3)
+    t = np.arange(0.0, 80e-9, STEP)
+    delay = sum(np.where(t > centre, shift * (k + 1), 0.0) for k, centre in enumerate(centres))
+    wave = 0.8 * np.sin(2 * np.pi * F0 * (t - delay))
+    rising, falling = injection.tank_crossings(t, wave)
+    found = injection.kicks(np.sort(np.concatenate([rising, falling])), centres)
+    assert found == pytest.approx([shift, 2 * shift, 3 * shift], abs=0.1e-12)
+
+
+def test_kicks_off_frequency_and_on_the_pulse():
+    # the tank 2 MHz off 3.2 GHz, disturbed for a period around the pulse, moved 1.5 ps earlier
+    centre = 10 * PERIOD + 23e-12
+    t = np.arange(0.0, 8e-9, STEP)
+    delay = np.where(t > centre, -1.5e-12, 0.0)
+    wave = 0.8 * np.sin(2 * np.pi * (F0 + 2e6) * (t - delay))
+    wave += np.where(np.abs(t - centre) < PERIOD / 2, 0.3 * np.sin(2 * np.pi * 2 * F0 * t), 0.0)
+    rising, falling = injection.tank_crossings(t, wave)
+    found = injection.kicks(np.sort(np.concatenate([rising, falling])), [centre])
+    assert found == pytest.approx([-1.5e-12], abs=0.1e-12)
+
+
+def test_kicks_near_the_end_or_with_a_missing_crossing_raise():
+    t, wave = tank(stop=8e-9)
+    rising, falling = injection.tank_crossings(t, wave)
+    both = np.sort(np.concatenate([rising, falling]))
+    with pytest.raises(ValueError, match="too few"):
+        injection.kicks(both, [both[-3]])
+    for lost in (12, 18):
+        with pytest.raises(ValueError, match="missing"):
+            injection.kicks(np.delete(both, lost), [10 * PERIOD])
+    with pytest.raises(ValueError, match="missing"):
+        injection.kicks(np.insert(both, 20, both[20] - 20e-12), [10 * PERIOD])
+
+
+def test_timing_offset_hand_value():
+    # beta 0.45, K 0.095: D = 1.52 ps x (0.45 + 0.095 - 0.04275) / 0.095 = 8.036 ps
+    assert injection.timing_offset(1.52e-12, -0.684e-12, 0.095) == pytest.approx(8.036e-12, abs=0.005e-12)
+    assert injection.timing_offset(-1.52e-12, 0.684e-12, 0.095) == pytest.approx(-8.036e-12, abs=0.005e-12)
+    # beta 1 leaves D = e / K
+    assert injection.timing_offset(1e-12, -1e-12, 0.1) == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("e, kick, loop", [(1.5e-12, 0.5e-12, 0.1), (1.5e-12, -2e-12, 0.1), (0.0, 0.0, 0.1),
+                                           (1.5e-12, -0.6e-12, 0.0), (1.5e-12, -0.6e-12, -0.1),
+                                           (np.nan, -0.6e-12, 0.1)])
+def test_timing_offset_outside_range_raises(e, kick, loop):
+    with pytest.raises(ValueError):
+        injection.timing_offset(e, kick, loop)
+
+
+def test_settling_first_quiet_cycle():
+    # an edge closing 40 ps by half each cycle: changes 20, 10, 5, 2.5, 1.25 ps ...
+    edges = 40e-12 * 0.5 ** np.arange(12)
+    changes, first = injection.settling(edges, 1e-12)
+    assert changes[0] == pytest.approx(-20e-12)
+    assert first == 5
+    assert np.all(np.abs(changes[first:]) < 1e-12)
+    assert injection.settling(-edges, 1e-12)[1] == 5
+
+
+def test_settling_late_jump_and_no_settling():
+    edges = np.zeros(12)
+    edges[8:] = 3e-12
+    assert injection.settling(edges, 1e-12)[1] == 8
+    with pytest.raises(ValueError):
+        injection.settling(40e-12 * 0.9 ** np.arange(12), 1e-12)
+    with pytest.raises(ValueError):
+        injection.settling([1e-12], 1e-12)
