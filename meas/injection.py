@@ -1,5 +1,7 @@
 """Where the injection pulse lands on the tank in the closed loop, and what each pulse does to it."""
 
+import math
+
 import numpy as np
 
 from meas.edges import crossings
@@ -26,6 +28,16 @@ def series(name, values, increasing=False):
     return array
 
 
+def number(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is missing or not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
 def trace(t, y, name):
     t = series("time", t, increasing=True)
     y = series(name, y)
@@ -40,8 +52,7 @@ def pulse_centres(t, gate, threshold):
     A pulse cut by either end of the data is dropped.
     """
     t, gate = trace(t, gate, "gate")
-    if not np.isfinite(threshold):
-        raise ValueError("threshold is not finite")
+    threshold = number("threshold", threshold)
     falls = crossings(t, gate, threshold, "fall")
     rises = crossings(t, gate, threshold, "rise")
     centres = []
@@ -61,6 +72,7 @@ def tank_crossings(t, differential, hysteresis=TANK_HYSTERESIS_V):
     noise near zero does not double it.
     """
     t, differential = trace(t, differential, "differential")
+    hysteresis = number("hysteresis", hysteresis)
     rising = crossings(t, differential, 0.0, "rise", hysteresis=hysteresis)
     falling = crossings(t, differential, 0.0, "fall", hysteresis=hysteresis)
     if rising.size < 2 or falling.size < 2:
@@ -87,8 +99,7 @@ def selected_crossings(select_falls, crossings_of_sign, path_delay):
     edges = series("crossings_of_sign", crossings_of_sign, increasing=True)
     if edges.size < 2:
         raise ValueError("fewer than two tank crossings")
-    if not np.isfinite(path_delay):
-        raise ValueError("path_delay is not finite")
+    path_delay = number("path_delay", path_delay)
     period = float(np.median(np.diff(edges)))
     expected = falls - path_delay
     picked = edges[nearest(edges, expected)]
@@ -102,6 +113,7 @@ def injection_offsets(centres, selected, tank_period=TANK_PERIOD_S):
     """Per reference cycle, the selected crossing minus the pulse centre (positive when the crossing is later)."""
     centres = series("centres", centres, increasing=True)
     selected = series("selected", selected, increasing=True)
+    tank_period = number("tank_period", tank_period)
     index = nearest(selected, centres)
     offsets = selected[index] - centres
     if np.any(np.abs(offsets) > tank_period / 2):
@@ -133,8 +145,9 @@ def held_sign(centres, rising, falling, selected_sign, cycles=HELD_CYCLES):
 
 def captured(first_offset, tank_period=TANK_PERIOD_S):
     """True when the first pulse after release lands within a quarter tank period of the selected crossing."""
-    if not (np.isfinite(first_offset) and np.isfinite(tank_period) and tank_period > 0):
-        raise ValueError("first_offset and a positive tank_period are needed")
+    first_offset = number("first_offset", first_offset)
+    if number("tank_period", tank_period) <= 0:
+        raise ValueError("tank_period must be positive")
     return bool(abs(first_offset) <= tank_period / 4)
 
 
@@ -177,8 +190,7 @@ def timing_offset(e, kick, K):
     across the pulse (positive later), so beta = -kick / e is positive for a pulse that pulls the
     crossing towards itself. K is the type-I path's share of an error removed per reference period.
     """
-    if not all(np.isfinite(value) for value in (e, kick, K)):
-        raise ValueError("e, kick and K must be finite")
+    e, kick, K = number("e", e), number("kick", kick), number("K", K)
     if K <= 0:
         raise ValueError(f"loop gain {K:.3g} must be positive")
     if e == 0:
@@ -198,7 +210,7 @@ def settling(edges_minus_reference, bound):
     values = series("edges_minus_reference", edges_minus_reference)
     if values.size < 2:
         raise ValueError("fewer than two cycles")
-    if not (np.isfinite(bound) and bound > 0):
+    if number("bound", bound) <= 0:
         raise ValueError("bound must be positive")
     changes = np.diff(values)
     over = np.nonzero(np.abs(changes) >= bound)[0]

@@ -117,6 +117,8 @@ def test_selected_crossings_wrong_delay_raises():
         injection.selected_crossings(falls, rising, 277e-12)
     with pytest.raises(ValueError):
         injection.selected_crossings([], rising, 277e-12)
+    with pytest.raises(ValueError):
+        injection.selected_crossings(falls, rising, None)
 
 
 def test_injection_offsets_signs():
@@ -198,6 +200,8 @@ def test_captured_quarter_period():
         injection.captured(np.nan, PERIOD)
     with pytest.raises(ValueError):
         injection.captured(10e-12, 0.0)
+    with pytest.raises(ValueError):
+        injection.captured(None, PERIOD)
 
 
 @pytest.mark.parametrize("shift", [2e-12, -3.5e-12, 0.0])
@@ -246,7 +250,8 @@ def test_timing_offset_hand_value():
 
 @pytest.mark.parametrize("e, kick, loop", [(1.5e-12, 0.5e-12, 0.1), (1.5e-12, -2e-12, 0.1), (0.0, 0.0, 0.1),
                                            (1.5e-12, -0.6e-12, 0.0), (1.5e-12, -0.6e-12, -0.1),
-                                           (np.nan, -0.6e-12, 0.1)])
+                                           (np.nan, -0.6e-12, 0.1), (None, -0.6e-12, 0.1),
+                                           (1.5e-12, "garbled", 0.1)])
 def test_timing_offset_outside_range_raises(e, kick, loop):
     with pytest.raises(ValueError):
         injection.timing_offset(e, kick, loop)
