@@ -16,10 +16,16 @@ deps:
 
 # closed loop on transistors at one corner, with the tracker's d_cosim image built first
 LOOP_OUT ?= build/loop/$(CORNER)
+# A missed row still leaves the trajectory, so the plot is redrawn before the verdict is passed on.
 loop: deps cosim
-	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT)
-	$(PYTHON) doc/plots/lock_transient.py $(LOOP_OUT)/spec/loop/$(CORNER)/phase_error.csv doc/plots/lock_transient.png \
-		"loop bench, $(CORNER) corner, schematic"
+	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) || status=$$?; \
+	trajectory=$(LOOP_OUT)/spec/loop/$(CORNER)/phase_error.csv; \
+	if [ -f $$trajectory ]; then \
+		$(PYTHON) doc/plots/lock_transient.py $$trajectory doc/plots/lock_transient.png \
+			"loop bench, $(CORNER) corner, schematic" && echo "lock transient redrawn: doc/plots/lock_transient.png"; \
+	else echo "loop: no trajectory in $(LOOP_OUT), so the lock transient was not redrawn"; status=1; fi; \
+	echo "loop bench at $(CORNER): signoff sim exit status $$status (rows and figures above)"; \
+	[ $$status -eq 0 ] || [ -f $$trajectory ]
 
 # one bench at one corner, for example make sim BENCH=dtc CORNER=slow
 sim:

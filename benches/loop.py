@@ -21,6 +21,17 @@ sys.path.insert(0, str(ROOT))
 from benches.registers import code_sources  # noqa: E402
 from meas.characterise import scale_tuning, shift_bands, step_error  # noqa: E402
 from meas.edges import crossings, read_wrdata  # noqa: E402
+from meas.injection import (  # noqa: E402
+    captured,
+    held_sign,
+    injection_offsets,
+    kicks,
+    pulse_centres,
+    selected_crossings,
+    settling,
+    tank_crossings,
+    timing_offset,
+)
 from meas.loop import (  # noqa: E402
     clock_ratio,
     cycle_mean,
@@ -28,11 +39,12 @@ from meas.loop import (  # noqa: E402
     lock_error,
     one_edge_per_cycle,
     read_code,
+    read_figures,
     sampling_errors,
     toggles,
     tone_amplitude,
 )
-from meas.presets import check_control, sampling_time  # noqa: E402
+from meas.presets import check_control, held_level, lock_offset, sampling_time, searched_code, sine_slope  # noqa: E402
 from model.characterise import (  # noqa: E402
     CALIBRATION_CODES,
     DIVIDE,
@@ -46,7 +58,6 @@ from model.characterise import (  # noqa: E402
     Simulation,
     characterise,
     check_inputs,
-    code_steps,
     control,
     preamble,
     print_parameters,
@@ -60,18 +71,29 @@ CARD = ROOT / "build" / "cosim" / "dtc_tracker_cosim.spice"
 PRESET_FILE = "loop_presets.spice"
 PARAMETER_FILE = "model_parameters.txt"
 SUPPLY_PATHS = ("refclk", "dtc", "injector", "select", "outbuf")
+SEARCH_FIGURES = ("search_code", "search_to_lock_s", "search_drift_s", "search_jump_s")
+# SELPULSE's fall follows the tank's falling differential crossing through the clock path
+SELECTED_SIGN = -1
+SWITCH_GATE = "v(xtop.xinj.g)"
+CAL_SIDES = ("v(xtop.xsampling.xrspdcal.capa)", "v(xtop.xsampling.xrspdcal.capb)")
+PLL_SIDES = ("v(xtop.xsampling.xrspd.capa)", "v(xtop.xsampling.xrspd.capb)")
 
 STEP_S = 50e-12
-# Free-running runs: six cycles when the DTC code steps halfway, four otherwise
-PRERUN_CYCLES = 6
 FREE_RUN_CYCLES = 4
 # Settling run after the hold, in reference cycles. The control voltage's tail takes about seven cycles an
 # e-fold at typical, so 20 cycles left 5.5 ps of drift in the last ten.
 LOCK_CYCLES = 25
 OPEN_CYCLES = 10
 # Cycles with the filter nodes held at the preset before the step, so that the reference buffer's coupling
-# networks and the samplers start from their running state rather than the operating point
-HOLD_CYCLES = 4
+# networks and the samplers start from their running state rather than the operating point. REFCLK settles with a
+# time constant of about 2.5 reference cycles, and the DTC search reads CALPULSE in the hold's last cycle.
+HOLD_CYCLES = 8
+# The DTC search stops the run this long before the release, after the hold's last sampling edge and CALPULSE
+SEARCH_LEAD_S = 1e-9
+# REFCLK may still move this much per cycle when the search reads CALPULSE
+REFCLK_SETTLED_S = 1e-12
+# The deck's search and the bench's own reading of the same waveforms must agree this well
+SEARCH_AGREEMENT_S = 1e-12
 # The hold lets go this long before a reference crossing, while the DTC's output is low, because enabling the
 # injector while its trigger is high fires a pulse at once
 RELEASE_LEAD_S = 2e-9
@@ -95,9 +117,9 @@ def check_cosim(corner):
         sys.exit(f"loop: the d_cosim image {image.group(1)} is missing; run scripts/cosim.sh")
 
 
-def prerun(corner, presets, reference_hz, name, dtc_codes=None):
+def prerun(corner, presets, reference_hz, name):
     """The loop without its calibration path, injection off and the filter's input clamped, free-running a few cycles."""
-    stop = (PRERUN_CYCLES if dtc_codes else FREE_RUN_CYCLES) / reference_hz
+    stop = FREE_RUN_CYCLES / reference_hz
     lines = preamble(corner, f"mimvane loop {name}")
     lines += [
         "Vreg vreg 0 {vreg}",
@@ -113,7 +135,7 @@ def prerun(corner, presets, reference_hz, name, dtc_codes=None):
         "Cload clk_out 0 200f",
         *code_sources("band", 4, presets["band"]),
         *code_sources("trim", 5, presets["trim"]),
-        *(code_steps("dtc", 6, dtc_codes, stop / len(dtc_codes)) if dtc_codes else code_sources("dtc", 6, presets["dtc"])),
+        *code_sources("dtc", 6, presets["dtc"]),
         "Ven inj_en_drv 0 0",
         "Ren inj_en_drv inj_en 1k",
         # The clamp holds the filter's input, so that VCTRL carries the tank's ripple through the varactor wells
@@ -141,33 +163,15 @@ def prerun(corner, presets, reference_hz, name, dtc_codes=None):
     return wave, select, measured, vcm, cpu
 
 
-def calpulse_slope(wave, reference_hz, vreg):
-    """CALPULSE at the first calibration code, after the reference's crossing, and its step per code."""
-    period = 1 / reference_hz
-    t = wave["time"]
-    stop = t[-1]
-    source_rise = crossings(t, wave["v(ref_src)"], 0.0, "rise")
-    # Only pulses within the reference's span count. At fast, CALPULSE comes before the crossing it belongs to, so
-    # the run's last pulse falls after the last crossing.
-    calpulse = inside_span(crossings(t, wave["v(calpulse)"], vreg / 2, "fall"), source_rise)
-    # the last pulse of each half, well after the code change
-    first = calpulse[(calpulse > period) & (calpulse < stop / 2)][-1:]
-    second = calpulse[calpulse > stop / 2 + period / 2][-1:]
-    if len(first) < 1 or len(second) < 1:
-        sys.exit(f"loop: calpulse missing at DTC code {CALIBRATION_CODES[0] if len(first) < 1 else CALIBRATION_CODES[1]}")
-    low = float(sampling_errors(first, source_rise)[0])
-    high = float(sampling_errors(second, source_rise)[0])
-    step = (high - low) / (CALIBRATION_CODES[1] - CALIBRATION_CODES[0])
-    if step <= 0:
-        sys.exit(f"loop: calpulse does not move later with the DTC code ({step * 1e12:.2f} ps per code)")
-    return low, step
-
-
 def release_time(delay_s, reference_hz):
     return delay_s + HOLD_CYCLES / reference_hz - RELEASE_LEAD_S
 
 
-def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, injection):
+def search_time(delay_s, reference_hz):
+    return release_time(delay_s, reference_hz) - SEARCH_LEAD_S
+
+
+def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, injection, dtc_step_s):
     folder.mkdir(parents=True, exist_ok=True)
     bits = []
     for name, width in (("band", 4), ("trim", 5), ("cmptrim", 4), ("dtc", 6)):
@@ -177,7 +181,8 @@ def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, inject
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".param fref={reference_hz:.6e} ref_delay={delay_s:.6e} cycles={cycles} injection={int(injection)}",
-        f".param hold_s={release_time(delay_s, reference_hz):.6e}",
+        f".param hold_s={release_time(delay_s, reference_hz):.6e} search_s={search_time(delay_s, reference_hz):.6e}",
+        f".param dtc_code={presets['dtc']} dtc_step={dtc_step_s:.6e} step_s={STEP_S:.6e}",
         f".param vctrl_preset={presets['vctrl']:.6f}",
         f".param {' '.join(bits)}",
     ]
@@ -186,8 +191,8 @@ def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, inject
     return path
 
 
-def start_loop(corner, folder, presets, reference_hz, delay_s, cycles, injection):
-    path = write_presets(corner, folder, presets, reference_hz, delay_s, cycles, injection)
+def start_loop(corner, folder, presets, reference_hz, delay_s, cycles, injection, dtc_step_s):
+    path = write_presets(corner, folder, presets, reference_hz, delay_s, cycles, injection, dtc_step_s)
     if not path.is_file():
         sys.exit(f"loop: the preset file {path} was not written")
     return Simulation(DECK, folder)
@@ -276,20 +281,10 @@ def find_presets(corner, reference_hz, parameters, details):
     presets["band"], presets["trim"], presets["vctrl"], presets["dtc"] = choose(predicted)
     print(f"band_chosen = {presets['band']}")
     print(f"trim = {presets['trim']}")
-    calibration = None
     for attempt in range(PRESET_ATTEMPTS):
         check_control(presets["vctrl"], vcm, HOLD_V)
-        if calibration is None:
-            # The first run also steps the DTC, for CALPULSE in the assembled loop
-            name = "prerun_dtc"
-            wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, name, list(CALIBRATION_CODES))
-            calibration = calpulse_slope(wave, reference_hz, corner.vreg)
-            low, step = calibration
-            print(f"calpulse_code0_ps = {low * 1e12:.1f}")
-            print(f"calpulse_step_ps = {step * 1e12:.2f}")
-        else:
-            name = f"prerun{attempt}"
-            wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, name)
+        name = f"prerun{attempt}"
+        wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, name)
         cpu += report_cpu(name, used)
         print(f"{name}_frequency_ghz = {measured / 1e9:.5f}")
         vctrl, edge = lock_point(presets["band"], presets["trim"], presets["vctrl"], measured)
@@ -309,8 +304,91 @@ def find_presets(corner, reference_hz, parameters, details):
     print(f"vcm_v = {vcm:.4f}")
     print(f"vctrl_preset = {presets['vctrl']:.4f}")
     print(f"dtc = {presets['dtc']}")
-    print(f"lock_edge_ps = {edge * 1e12:.1f}")
+    print(f"predicted_lock_edge_ps = {edge * 1e12:.1f}")
     return presets, edge, select[-1], cpu
+
+
+def search_in_hold(corner, wave, select, reference, presets, step_s, search_s):
+    """The DTC search and the step the deck made at the end of the hold, read again from the waveforms.
+
+    The deck reads CALPULSE's and the sampling edge's held levels at its stop and moves the reference. The same
+    reading here must give the same code and lock offset, and REFCLK must have settled by then.
+    """
+    t = wave["time"]
+    half = corner.vreg / 2
+    printed = read_figures((corner.folder / "loop.log").read_text(), SEARCH_FIGURES)
+    calpulse = crossings(t, wave["v(xtop.calpulse)"], half, "fall")
+    calpulse = calpulse[calpulse < search_s]
+    sampling = select[select < search_s]
+    if not len(calpulse) or not len(sampling):
+        sys.exit("loop: no CALPULSE or sampling edge before the DTC search")
+    level = held_level(t, *(wave[side] for side in CAL_SIDES), wave["v(xtop.ph)"], calpulse[-1], half)
+    code = searched_code(presets["dtc"], level, presets["vctrl"], sine_slope(t, wave["v(xtop.ref_s)"], calpulse[-1]),
+                         step_s)
+    pll_level = held_level(t, *(wave[side] for side in PLL_SIDES), wave["v(xtop.ph)"], sampling[-1], half)
+    to_lock = lock_offset(pll_level, presets["vctrl"], sine_slope(t, wave["v(xtop.ref_s)"], sampling[-1]))
+    print(f"search_code = {code}")
+    print(f"search_calpulse_held_v = {level:.5f}")
+    print(f"search_to_lock_ps = {to_lock * 1e12:.3f}")
+    print(f"search_drift_ps = {printed['search_drift_s'] * 1e12:.3f}")
+    print(f"search_jump_ps = {printed['search_jump_s'] * 1e12:.3f}")
+    if code != round(printed["search_code"]) or abs(to_lock - printed["search_to_lock_s"]) > SEARCH_AGREEMENT_S:
+        sys.exit(f"loop: the deck's search (code {printed['search_code']:.0f}, {printed['search_to_lock_s'] * 1e12:.2f} ps"
+                 f" to lock) and the bench's reading (code {code}, {to_lock * 1e12:.2f} ps) disagree")
+
+    # REFCLK against the source, cycle by cycle through the hold
+    refclk = crossings(t, wave["v(xtop.refclk)"], half, "rise")
+    refclk = refclk[(refclk > reference[0]) & (refclk < search_s)]
+    try:
+        moves, settled_from = settling(sampling_errors(refclk, reference), REFCLK_SETTLED_S)
+    except ValueError as error:
+        sys.exit(f"loop: REFCLK has not settled when the DTC search reads CALPULSE ({error})")
+    print(f"refclk_last_move_ps = {moves[-1] * 1e12:.3f}")
+    print(f"refclk_settled_cycle = {settled_from + 1}")
+    return {"code": code, "to_lock_s": to_lock, "jump_s": printed["search_jump_s"]}
+
+
+def injection_figures(corner, wave, select, released_s, parameters, details, presets, reference_hz):
+    """Where the pulse sits against the crossing SELPULSE marks, what each pulse does, and the injection's offset.
+
+    Returns the reasons a lock figure would mean nothing here: pulses that hold a crossing of the other sign, or a
+    first pulse after the release outside the selected crossing's capture range.
+    """
+    t = wave["time"]
+    centres = pulse_centres(t, wave[SWITCH_GATE], corner.vreg / 2)
+    centres = centres[centres > released_s]
+    rising, falling = tank_crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"])
+    tank_period = float(np.median(np.diff(rising)))
+    selected = selected_crossings(select, falling if SELECTED_SIGN < 0 else rising, parameters["select_delay_s"])
+    offsets = injection_offsets(centres, selected, tank_period)
+    signs, holds = held_sign(centres, rising, falling, SELECTED_SIGN)
+    residual = float(np.mean(offsets[-10:]))
+    kick = float(np.mean(kicks(np.sort(np.concatenate([rising, falling])), centres[-10:])))
+    print(f"first_pulse_offset_ps = {offsets[0] * 1e12:.3f}")
+    print(f"pulses_on_selected_sign = {int(np.sum(signs[-10:] == SELECTED_SIGN))}")
+    print(f"injection_offset_ps = {residual * 1e12:.3f}")
+    print(f"kick_ps = {kick * 1e12:.3f}")
+    failures = []
+    if not captured(offsets[0], tank_period):
+        failures.append(f"the first pulse after the release lands {offsets[0] * 1e12:.1f} ps from the selected"
+                        f" crossing, outside its capture range of {tank_period / 4 * 1e12:.1f} ps")
+    if not holds:
+        failures.append("the injection holds a tank crossing of the other sign (false lock)")
+
+    # type-I gain per cycle at the lock point, from the characterised tuning and the sine's slope there
+    offset = presets["vctrl"] - parameters["vcm_v"]
+    band = presets["band"]
+    measured = details["band"]
+    kvco = scale_tuning(parameters["kvco_hz_v"] + 2 * parameters["kvco_quadratic_hz_v2"] * offset,
+                        parameters[f"band_hz_{measured}"], parameters[f"band_hz_{band}"])
+    slope = sine_slope(t, wave["v(xtop.ref_s)"], select[-1])
+    gain = kvco * slope / reference_hz / (DIVIDE * reference_hz)
+    print(f"loop_gain_per_cycle = {gain:.4f}")
+    try:
+        print(f"timing_offset_ps = {timing_offset(residual, kick, gain) * 1e12:.3f}")
+    except ValueError as error:
+        print(f"loop: timing_offset_ps not measured ({error})", file=sys.stderr)
+    return failures
 
 
 def align_bands(parameters, presets, target_hz):
@@ -457,12 +535,13 @@ def main():
     name = os.environ.get("SIGNOFF_CORNER", "typical")
     cycles = args.cycles or LOCK_CYCLES
     print(f"settling_cycles = {cycles}")
-    settling = start_loop(corner, corner.folder, presets, reference_hz, delay, cycles, True)
+    step = parameters["dtc_step_s"]
+    settling = start_loop(corner, corner.folder, presets, reference_hz, delay, cycles, True, step)
     typical = name == "typical"
     open_folder = corner.folder / "injection_off"
     # the cores this process may use, as nproc counts them
     side_by_side = typical and len(os.sched_getaffinity(0)) >= 2
-    opened = start_loop(corner, open_folder, presets, reference_hz, delay, OPEN_CYCLES, False) if side_by_side else None
+    opened = start_loop(corner, open_folder, presets, reference_hz, delay, OPEN_CYCLES, False, step) if side_by_side else None
     try:
         cpu += report_cpu("settling", settling.wait())
     except SystemExit:
@@ -471,7 +550,7 @@ def main():
         raise
     if typical:
         if opened is None:
-            opened = start_loop(corner, open_folder, presets, reference_hz, delay, OPEN_CYCLES, False)
+            opened = start_loop(corner, open_folder, presets, reference_hz, delay, OPEN_CYCLES, False, step)
         cpu += report_cpu("injection_off", opened.wait())
 
     # Settling run
@@ -483,10 +562,17 @@ def main():
     print(f"sw_toggles = {toggles(t, wave['v(sw)'], corner.vdd / 2)}")
     print(f"dtc_final = {read_code([wave[f'v(dtc{bit})'][-1] for bit in range(6)], corner.vdd / 2)}")
     released = select > release_time(delay, reference_hz)
-    if not released.any():
-        sys.exit("loop: no sampling edge after the preset hold")
+    if not released.any() or released.all():
+        sys.exit("loop: the settling run has no sampling edge after the hold, or none in it")
+    search = search_in_hold(corner, wave, select, reference, presets, step, search_time(delay, reference_hz))
+    held = (select < search_time(delay, reference_hz)).nonzero()[0][-1]
+    edge = errors[held] + search["to_lock_s"]
+    print(f"lock_edge_ps = {edge * 1e12:.3f}")
+    presets = {**presets, "dtc": search["code"]}
     print(f"start_error_ps = {(errors[released][0] - edge) * 1e12:.3f}")
     print(f"settled_edge_ps = {settled * 1e12:.3f}")
+    failures = injection_figures(corner, wave, select, release_time(delay, reference_hz), parameters, details, presets,
+                                 reference_hz)
 
     # Output clock over the last ten reference cycles
     clock = crossings(t, wave["v(clk_out)"], corner.vreg / 2, "rise")
@@ -514,7 +600,9 @@ def main():
     print(f"lock_error_ps = {lock_error(errors) * 1e12:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     if abs(ratio - DIVIDE) > RATIO_TOLERANCE:
-        sys.exit(f"loop: CLK_OUT runs at {ratio:.4f} times the reference, not {DIVIDE}")
+        failures.append(f"CLK_OUT runs at {ratio:.4f} times the reference, not {DIVIDE}")
+    if failures:
+        sys.exit("loop: " + "; ".join(failures))
 
     # The model from the same presets, held at the transistors' last held edge and released as they were. Both
     # trajectories are read from the preset lock edge, so a different settled edge counts against the model.
@@ -536,7 +624,7 @@ def main():
     for label, edges, after, length, injection in runs:
         if after.all():
             sys.exit(f"loop: no held sampling edge before the release in the {label} run")
-        held = edges[~after][-1]
+        held = edges[~after][-1] - search["jump_s"]
         measured = edges[after] - edge
         try:
             modelled = model_trajectory(parameter_path, corner.folder / f"model_{label}", presets, held, edge,

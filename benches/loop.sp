@@ -7,8 +7,9 @@ Mimvane closed loop on transistors: a phase step from preset codes
 
 * supply and reference
 Vreg vreg 0 {vreg}
-* The reference runs from time zero, its phase set so that it crosses at ref_delay + k / fref.
-Vref ref_src 0 sin(0 0.5 {fref} 0 0 {-360*fref*ref_delay})
+* The reference crosses at ref_delay + k / fref. It rests at zero until its first crossing, so that the
+* coupling capacitors start at their running charge and ref_s's mean does not settle through the hold.
+Vref ref_src 0 sin(0 0.5 {fref} {ref_delay} 0 0)
 Rref ref_src ref_in 50
 
 xtop ref_in clk_out band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
@@ -48,7 +49,9 @@ Vtie tie_drv 0 0
 Rtie tie_drv tie 1k
 
 * DTC tracker
-Vrst rst_drv 0 pwl(0 0 {hold_s} 0 {hold_s+50p} {vdd})
+* The tracker loads its preset while reset is low, on reset's fall and on clkh's rise. Reset rises for 0.2 ns
+* just after the search's stop, so that the searched code is loaded before the release.
+Vrst rst_drv 0 pwl(0 0 {search_s+0.1n} 0 {search_s+0.15n} {vdd} {search_s+0.3n} {vdd} {search_s+0.35n} 0 {hold_s} 0 {hold_s+50p} {vdd})
 Ventrack entrack_drv 0 {vdd}
 Vpreset5 preset5_drv 0 {vdd*dtc_bit5}
 Vpreset4 preset4_drv 0 {vdd*dtc_bit4}
@@ -88,7 +91,8 @@ Vhold hold 0 pwl(0 1 {hold_s} 1 {hold_s+50p} 0)
 Sshare_pll xtop.share_pll preset hold 0 preset_switch
 Sshare_cal xtop.share_cal preset hold 0 preset_switch
 
-.csparam stop_s={hold_s+cycles/fref}
+.csparam stop_s={hold_s+cycles/fref} search_s={search_s} half={vreg/2} logic={vdd} fref={fref}
+.csparam ref_delay={ref_delay} vlock={vctrl_preset} dtc_code={dtc_code} dtc_step={dtc_step} step_s={step_s}
 
 .control
 set num_threads=1
@@ -96,9 +100,82 @@ option method=trap
 * a short transient operating point, if the usual ones fail
 optran 1 1 1 1n 20n 0
 save v(ref_src) v(clk_out) v(xtop.ck) v(xtop.selpulse) v(xtop.calpulse) v(xtop.vctrl) v(xtop.share_pll) v(xtop.vct_cal) v(xtop.share_cal) v(xtop.tp) v(xtop.tn) v(xtop.vcm) v(sw) v(cmp) v(dtc0) v(dtc1) v(dtc2) v(dtc3) v(dtc4) v(dtc5)
+save v(xtop.xinj.g) v(xtop.refclk) v(xtop.ref_s) v(xtop.ph)
+save v(xtop.xsampling.xrspd.capa) v(xtop.xsampling.xrspd.capb) v(xtop.xsampling.xrspdcal.capa) v(xtop.xsampling.xrspdcal.capb)
+stop when time = $&search_s
 tran 1p $&stop_s 0 6p
+
+* DTC search in the hold
+* With share_pll held at the lock point's VCTRL, CALPULSE meets the locked sampling edge where the
+* calibration sampler holds that same level. Side A of a sampler tracks while ph is high.
+meas tran tcal when v(xtop.calpulse)=$&half fall=last
+let tcal_held = tcal + 100e-12
+meas tran phcal find v(xtop.ph) at=$&tcal
+meas tran calheld_a find v(xtop.xsampling.xrspdcal.capa) at=$&tcal_held
+meas tran calheld_b find v(xtop.xsampling.xrspdcal.capb) at=$&tcal_held
+let side = phcal gt half
+let calheld = calheld_a*side + calheld_b*(1 - side)
+let tcal_early = tcal - 20e-12
+let tcal_late = tcal + 20e-12
+meas tran cal_early find v(xtop.ref_s) at=$&tcal_early
+meas tran cal_late find v(xtop.ref_s) at=$&tcal_late
+let calslope = (cal_late - cal_early)/40e-12
+let code = floor(dtc_code + (vlock - calheld)/(calslope*dtc_step) + 0.5)
+if code < 0
+  let code = 0
+end
+if code > 63
+  let code = 63
+end
+
+* lock edge and the phase step
+* The sampling edge sits (vlock - held)/slope from the locked one, and drifts by a fraction of a ps per cycle
+* while the filter is held. The reference then moves so that the first edge after the release comes step_s late.
+meas tran tsel when v(xtop.selpulse)=$&half fall=last
+let tsel_before = tsel - 1.5/fref
+meas tran tsel_prev when v(xtop.selpulse)=$&half fall=1 td=$&tsel_before
+let tsel_held = tsel + 100e-12
+meas tran phsel find v(xtop.ph) at=$&tsel
+meas tran pllheld_a find v(xtop.xsampling.xrspd.capa) at=$&tsel_held
+meas tran pllheld_b find v(xtop.xsampling.xrspd.capb) at=$&tsel_held
+let side = phsel gt half
+let pllheld = pllheld_a*side + pllheld_b*(1 - side)
+let tsel_early = tsel - 20e-12
+let tsel_late = tsel + 20e-12
+meas tran sel_early find v(xtop.ref_s) at=$&tsel_early
+meas tran sel_late find v(xtop.ref_s) at=$&tsel_late
+let selslope = (sel_late - sel_early)/40e-12
+let to_lock = (vlock - pllheld)/selslope
+let drift = tsel - tsel_prev - 1/fref
+let jump = drift - to_lock - step_s
+let phase = -360*fref*(ref_delay + jump)
+echo "search_code = $&code"
+echo "search_calheld_v = $&calheld"
+echo "search_calslope_v_s = $&calslope"
+echo "search_pllheld_v = $&pllheld"
+echo "search_selslope_v_s = $&selslope"
+echo "search_to_lock_s = $&to_lock"
+echo "search_drift_s = $&drift"
+echo "search_jump_s = $&jump"
+
+* searched code into the tracker's preset, then the step
+let level = logic*(code - 2*floor(code/2))
+alter vpreset0 dc = $&level
+let level = logic*(floor(code/2) - 2*floor(code/4))
+alter vpreset1 dc = $&level
+let level = logic*(floor(code/4) - 2*floor(code/8))
+alter vpreset2 dc = $&level
+let level = logic*(floor(code/8) - 2*floor(code/16))
+alter vpreset3 dc = $&level
+let level = logic*(floor(code/16) - 2*floor(code/32))
+alter vpreset4 dc = $&level
+let level = logic*(floor(code/32) - 2*floor(code/64))
+alter vpreset5 dc = $&level
+alter @vref[sin] = [ 0 0.5 $&fref 0 0 $&phase ]
+resume
+
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref_src) v(clk_out) v(xtop.ck) v(xtop.selpulse) v(xtop.calpulse) v(xtop.vctrl) v(xtop.share_pll) v(xtop.vct_cal) v(xtop.share_cal) v(xtop.tp) v(xtop.tn) v(xtop.vcm) v(sw) v(cmp) v(dtc0) v(dtc1) v(dtc2) v(dtc3) v(dtc4) v(dtc5)
+wrdata loop.txt v(ref_src) v(clk_out) v(xtop.ck) v(xtop.selpulse) v(xtop.calpulse) v(xtop.vctrl) v(xtop.share_pll) v(xtop.vct_cal) v(xtop.share_cal) v(xtop.tp) v(xtop.tn) v(xtop.vcm) v(sw) v(cmp) v(dtc0) v(dtc1) v(dtc2) v(dtc3) v(dtc4) v(dtc5) v(xtop.xinj.g) v(xtop.refclk) v(xtop.ref_s) v(xtop.ph) v(xtop.xsampling.xrspd.capa) v(xtop.xsampling.xrspd.capb) v(xtop.xsampling.xrspdcal.capa) v(xtop.xsampling.xrspdcal.capb)
 .endc
 .end

@@ -119,3 +119,24 @@ def tone_amplitude(t, y, frequency, start, stop, points_per_period=64):
     matrix = np.column_stack([np.ones(count), grid - grid.mean(), np.cos(phase), np.sin(phase)])
     coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
     return float(np.hypot(coefficients[2], coefficients[3]))
+
+
+def read_figures(text, names):
+    """Figures a deck printed as 'name = value' lines; every name must be there once, as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if equals and name in names:
+            if name in found:
+                raise ValueError(f"{name} printed twice")
+            try:
+                found[name] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise ValueError(f"{name} is not a number: {value!r}") from None
+            if found[name] != found[name] or abs(found[name]) == float("inf"):
+                raise ValueError(f"{name} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing: {', '.join(missing)}")
+    return found

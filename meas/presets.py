@@ -60,3 +60,38 @@ def check_control(vctrl, vcm, window):
     if not abs(vctrl - vcm) <= window:
         raise ValueError(
             f"VCTRL of {vctrl:.3f} V lies outside VCM +/- {window} V ({vcm - window:.3f} to {vcm + window:.3f} V)")
+
+
+def held_level(t, side_a, side_b, ph, edge, threshold, after_s=100e-12):
+    """Level a ping-pong sampler holds just after its sampling edge: side A's capacitor while ph is high, B's otherwise."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= edge < edge + after_s <= t[-1]:
+        raise ValueError(f"the sampling edge at {edge:.4e} s lies outside the data")
+    arrays = [np.asarray(wave, dtype=float) for wave in (side_a, side_b, ph)]
+    if any(wave.shape != t.shape or not np.all(np.isfinite(wave)) for wave in arrays):
+        raise ValueError("garbled sampler data")
+    side = arrays[0] if np.interp(edge, t, arrays[2]) > threshold else arrays[1]
+    return float(np.interp(edge + after_s, t, side))
+
+
+def sine_slope(t, sine, at, half_width=20e-12):
+    """Slope of the sampled sine at one instant, from two points half_width either side."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= at - half_width < at + half_width <= t[-1]:
+        raise ValueError(f"{at:.4e} s lies outside the data")
+    early, late = np.interp([at - half_width, at + half_width], t, np.asarray(sine, dtype=float))
+    return float((late - early) / (2 * half_width))
+
+
+def lock_offset(held_v, target_v, slope_v_s):
+    """Time from a sampling edge to the one at which the sampler would hold target_v."""
+    if not slope_v_s > 0:
+        raise ValueError("the sine must rise at the sampling edge")
+    return (target_v - held_v) / slope_v_s
+
+
+def searched_code(code, held_v, target_v, slope_v_s, step_s):
+    """DTC code at which CALPULSE's sampler holds target_v, from its level at code and the DTC's step, within 0 to 63."""
+    if not step_s > 0:
+        raise ValueError("the DTC step must be positive")
+    return int(min(63, max(0, math.floor(code + lock_offset(held_v, target_v, slope_v_s) / step_s + 0.5))))

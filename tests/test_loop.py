@@ -195,3 +195,19 @@ def test_align_bands_puts_the_model_on_the_target_at_the_presets():
     assert all(shift < 0 for shift in moved)
     assert abs(moved[15]) > abs(moved[0])
     assert aligned["kvco_hz_v"] == parameters["kvco_hz_v"]
+
+
+def test_read_figures_takes_each_name_once():
+    from meas.loop import read_figures
+
+    text = "Doing analysis\nsearch_code = 31\nsearch_jump_s = -1.25e-11 \nother = 3\n"
+    found = read_figures(text, ("search_code", "search_jump_s"))
+    assert found == {"search_code": 31.0, "search_jump_s": -1.25e-11}
+    with pytest.raises(ValueError, match="missing"):
+        read_figures(text, ("search_code", "search_drift_s"))
+    with pytest.raises(ValueError, match="twice"):
+        read_figures(text + "search_code = 30\n", ("search_code",))
+    with pytest.raises(ValueError, match="not a number"):
+        read_figures("search_code = thirty\n", ("search_code",))
+    with pytest.raises(ValueError, match="finite"):
+        read_figures("search_code = nan\n", ("search_code",))

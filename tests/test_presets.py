@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 import pytest
 
 from meas.presets import lock_voltage, pick_band
@@ -83,3 +85,42 @@ def test_pick_band_searches_every_band():
     assert pick_band(bands, 3.29e9) == 10
     assert pick_band(bands, 3.115e9) == 5
     assert pick_band(dict(reversed(list(bands.items()))), 3.5e9) == 15
+
+
+def test_held_level_takes_the_tracking_side():
+    from meas.presets import held_level
+
+    t = [0.0, 1e-9, 2e-9]
+    side_a, side_b = [0.7, 0.7, 0.7], [0.8, 0.8, 0.8]
+    assert held_level(t, side_a, side_b, [1.5, 1.5, 1.5], 0.5e-9, 0.75) == pytest.approx(0.7)
+    assert held_level(t, side_a, side_b, [0.0, 0.0, 0.0], 0.5e-9, 0.75) == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        held_level(t, side_a, side_b, [0.0, 0.0, 0.0], 1.95e-9, 0.75)
+    with pytest.raises(ValueError):
+        held_level(t, side_a, [0.8, float("nan"), 0.8], [0.0, 0.0, 0.0], 0.5e-9, 0.75)
+
+
+def test_sine_slope_of_a_known_sine():
+    from meas.presets import sine_slope
+
+    t = np.linspace(0, 20e-9, 20001)
+    sine = 0.75 + 0.5 * np.sin(2 * math.pi * 100e6 * t)
+    assert sine_slope(t, sine, 10e-9) == pytest.approx(0.5 * 2 * math.pi * 100e6, rel=1e-3)
+    assert sine_slope(t, sine, 5e-9) == pytest.approx(-0.5 * 2 * math.pi * 100e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        sine_slope(t, sine, 20e-9)
+
+
+def test_searched_code_moves_the_right_way():
+    from meas.presets import lock_offset, searched_code
+
+    # 3.14e8 V/s and 5 ps a code: 15.7 mV low is 10 codes later
+    assert lock_offset(0.7, 0.7157, 3.14e8) == pytest.approx(50e-12, rel=1e-3)
+    assert searched_code(30, 0.7, 0.7157, 3.14e8, 5e-12) == 40
+    assert searched_code(30, 0.7157, 0.7, 3.14e8, 5e-12) == 20
+    assert searched_code(60, 0.7, 0.7157, 3.14e8, 5e-12) == 63
+    assert searched_code(3, 0.7157, 0.7, 3.14e8, 5e-12) == 0
+    with pytest.raises(ValueError):
+        searched_code(30, 0.7, 0.7157, -3.14e8, 5e-12)
+    with pytest.raises(ValueError):
+        searched_code(30, 0.7, 0.7157, 3.14e8, 0.0)
