@@ -7,6 +7,7 @@ and runs the model.
 import argparse
 import csv
 import importlib
+import math
 import os
 import re
 import resource
@@ -75,6 +76,10 @@ SEARCH_FIGURES = ("search_code", "search_to_lock_s", "search_drift_s", "search_j
 # SELPULSE's fall follows the tank's falling differential crossing through the clock path
 SELECTED_SIGN = -1
 SWITCH_GATE = "v(xtop.xinj.g)"
+PRERUN_PLL_SIDES = ("v(xsampling.xrspd.capa)", "v(xsampling.xrspd.capb)")
+# The reference buffer's filtered supply and trip replica settle over about 2.5 reference cycles from the operating
+# point, and REFCLK with them, so every run after the first starts them where the last one ended.
+REFBUF_NODES = ("vfilt", "trip")
 CAL_SIDES = ("v(xtop.xsampling.xrspdcal.capa)", "v(xtop.xsampling.xrspdcal.capb)")
 PLL_SIDES = ("v(xtop.xsampling.xrspd.capa)", "v(xtop.xsampling.xrspd.capb)")
 
@@ -98,6 +103,8 @@ SEARCH_AGREEMENT_S = 1e-12
 # injector while its trigger is high fires a pulse at once
 RELEASE_LEAD_S = 2e-9
 PRESET_ATTEMPTS = 4
+# a free-running run's sampling edge this close to the predicted lock edge corrects the sampler's level
+ALIGNED_S = 300e-12
 # A free-running run this close to the target takes VCTRL at most 24 mV from the measured point to the lock point
 FREQUENCY_TOLERANCE_HZ = 2.0e6
 DTC_MARGIN = 8
@@ -117,13 +124,16 @@ def check_cosim(corner):
         sys.exit(f"loop: the d_cosim image {image.group(1)} is missing; run scripts/cosim.sh")
 
 
-def prerun(corner, presets, reference_hz, name):
-    """The loop without its calibration path, injection off and the filter's input clamped, free-running a few cycles."""
+def prerun(corner, presets, reference_hz, name, delay_s=0.0):
+    """The loop without its calibration path, injection off and the filter's input clamped, free-running a few cycles.
+
+    The reference rests at zero until its first rising crossing at delay_s.
+    """
     stop = FREE_RUN_CYCLES / reference_hz
     lines = preamble(corner, f"mimvane loop {name}")
     lines += [
         "Vreg vreg 0 {vreg}",
-        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} 0 0 0)",
+        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} {delay_s:.6e} 0 0)",
         f"Rref ref_src ref_in {SOURCE_OHMS}",
         "xbias vcm nbias pbias vreg 0 bias",
         "xsampling ref_in ref_s refclk selpulse calpulse ph share_pll vctrl share_cal vct_cal vcm vreg 0 mimvane_sampling",
@@ -147,7 +157,9 @@ def prerun(corner, presets, reference_hz, name):
         f" v(vct_cal)={presets['vctrl']:.6f} v(share_cal)={presets['vctrl']:.6f}",
     ]
     lines += [f"Cwire_{net} {net} 0 {femto}f" for net, femto in TOP_WIRES_FF.items()]
-    saved = ["v(ref_src)", "v(selpulse)", "v(calpulse)", "v(vcm)"]
+    lines += refbuf_start(presets, "xsampling.xrefbuf")
+    refbuf = [f"v(xsampling.xrefbuf.{node})" for node in REFBUF_NODES]
+    saved = ["v(ref_src)", "v(selpulse)", "v(calpulse)", "v(vcm)", "v(ph)", *PRERUN_PLL_SIDES, *refbuf]
     deck = corner.folder / f"{name}.sp"
     deck.write_text("\n".join(lines + control(saved, stop, f"{name}.txt")) + "\n")
     cpu = run(deck)
@@ -160,7 +172,17 @@ def prerun(corner, presets, reference_hz, name):
         sys.exit(f"loop: {name} shows {len(select)} sampling edges after its first cycle, three or more needed")
     measured = DIVIDE / float(np.median(np.diff(select)))
     vcm = cycle_mean(t, wave["v(vcm)"], t[-1] - 1 / reference_hz, t[-1])
+    presets["refbuf"] = {node: cycle_mean(t, wave[name], t[-1] - 1 / reference_hz, t[-1])
+                         for node, name in zip(REFBUF_NODES, refbuf)}
     return wave, select, measured, vcm, cpu
+
+
+def refbuf_start(presets, instance):
+    """Initial conditions for the reference buffer's slow nodes, once a run has measured them."""
+    levels = presets.get("refbuf")
+    if not levels:
+        return []
+    return [".ic " + " ".join(f"v({instance}.{node})={levels[node]:.6f}" for node in REFBUF_NODES)]
 
 
 def release_time(delay_s, reference_hz):
@@ -185,6 +207,7 @@ def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, inject
         f".param dtc_code={presets['dtc']} dtc_step={dtc_step_s:.6e} step_s={STEP_S:.6e}",
         f".param vctrl_preset={presets['vctrl']:.6f}",
         f".param {' '.join(bits)}",
+        *refbuf_start(presets, "xtop.xsampling.xrefbuf"),
     ]
     path = folder / PRESET_FILE
     path.write_text("\n".join(lines) + "\n")
@@ -226,9 +249,9 @@ def find_presets(corner, reference_hz, parameters, details):
     cpu = 0.0
     bands = {band: parameters[f"band_hz_{band}"] for band in range(16)}
     measured_band = details["band"]
-    sampler = details["sampler"]
     vcm = parameters["vcm_v"]
-    low = parameters["calpulse_code0_s"] + CALIBRATION_CODES[0] * parameters["dtc_step_s"]
+    # sampler sine and CALPULSE at code 0, from the characterisation until a free-running run measures them
+    fit = {"sampler": details["sampler"], "low": parameters["calpulse_code0_s"] - CALIBRATION_CODES[0] * parameters["dtc_step_s"]}
     step = parameters["dtc_step_s"]
 
     def gain(band):
@@ -251,10 +274,34 @@ def find_presets(corner, reference_hz, parameters, details):
         shift = bands[band] - bands[presets["band"]] + (trim - MID_TRIM) * trim_step(band) \
             - (presets["trim"] - MID_TRIM) * trim_step(presets["band"])
         wanted = vctrl + (target_hz - found_hz - shift) / gain(band)
-        return wanted, sampling_time(wanted, sampler, reference_hz)
+        return wanted, sampling_time(wanted, fit["sampler"], reference_hz)
 
     def code_for(edge):
-        return CALIBRATION_CODES[0] + round((edge - low) / step)
+        return CALIBRATION_CODES[0] + round((edge - fit["low"]) / step)
+
+    def remeasure(wave, select, edge):
+        """The sampler's level and CALPULSE in the assembled loop, which differ from the blocks' own runs.
+
+        The samplers' charge moves ref_s's mean with the levels they share, so the characterised sine can sit tens of
+        mV off in the loop. The level is corrected only from a sampling edge near the predicted lock edge, because
+        the characterised sine's amplitude and phase are good near the crossing alone.
+        """
+        t = wave["time"]
+        source = crossings(t, wave["v(ref_src)"], 0.0, "rise")
+        error = float(sampling_errors(select[-1:], source)[0])
+        aligned = edge is not None and abs(error - edge) < ALIGNED_S
+        held = held_level(t, *(wave[side] for side in PRERUN_PLL_SIDES), wave["v(ph)"], select[-1], corner.vreg / 2)
+        mean, amplitude, phase = fit["sampler"]
+        shift = held - (mean + amplitude * math.sin(2 * math.pi * reference_hz * error + phase))
+        if aligned:
+            fit["sampler"] = (mean + shift, amplitude, phase)
+            print(f"sampler_level_shift_mv = {shift * 1e3:.2f}")
+        calpulse = inside_span(crossings(t, wave["v(calpulse)"], corner.vreg / 2, "fall"), source)
+        if not len(calpulse):
+            sys.exit("loop: no CALPULSE in the free-running run")
+        fit["low"] = float(sampling_errors(calpulse[-1:], source)[0]) - (presets["dtc"] - CALIBRATION_CODES[0]) * step
+        print(f"calpulse_code0_ps = {fit['low'] * 1e12:.1f}")
+        return aligned
 
     def choose(found_hz):
         """Band and trim whose lock puts VCTRL inside its window and the DTC code nearest mid-code.
@@ -281,20 +328,28 @@ def find_presets(corner, reference_hz, parameters, details):
     presets["band"], presets["trim"], presets["vctrl"], presets["dtc"] = choose(predicted)
     print(f"band_chosen = {presets['band']}")
     print(f"trim = {presets['trim']}")
+    # Each run after the first places its reference so that the sampling edge falls near the predicted lock edge,
+    # assuming the oscillator starts as in the run before; the bench accepts codes only from such a run.
+    delay, aimed, aligned = 0.0, None, False
     for attempt in range(PRESET_ATTEMPTS):
         check_control(presets["vctrl"], vcm, HOLD_V)
         name = f"prerun{attempt}"
-        wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, name)
+        wave, select, measured, vcm, used = prerun(corner, presets, reference_hz, name, delay)
         cpu += report_cpu(name, used)
         print(f"{name}_frequency_ghz = {measured / 1e9:.5f}")
+        aligned = remeasure(wave, select, aimed)
         vctrl, edge = lock_point(presets["band"], presets["trim"], presets["vctrl"], measured)
         code = None if edge is None else code_for(edge)
         settled = abs(measured - target_hz) < FREQUENCY_TOLERANCE_HZ
-        if (settled and code is not None and DTC_MARGIN <= code <= 63 - DTC_MARGIN) or attempt == PRESET_ATTEMPTS - 1:
+        if (aligned and settled and code is not None and DTC_MARGIN <= code <= 63 - DTC_MARGIN) \
+                or attempt == PRESET_ATTEMPTS - 1:
             break
         presets["band"], presets["trim"], presets["vctrl"], presets["dtc"] = choose(measured)
         print(f"band{attempt} = {presets['band']}")
         print(f"trim{attempt} = {presets['trim']}")
+        aimed = sampling_time(presets["vctrl"], fit["sampler"], reference_hz)
+        if aimed is not None:
+            delay = (select[-1] - aimed) % (1 / reference_hz)
     check_control(vctrl, vcm, HOLD_V)
     if edge is None:
         sys.exit("loop: the locked control voltage lies beyond the sampled sine")
@@ -360,20 +415,21 @@ def injection_figures(corner, wave, select, released_s, parameters, details, pre
     rising, falling = tank_crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"])
     tank_period = float(np.median(np.diff(rising)))
     selected = selected_crossings(select, falling if SELECTED_SIGN < 0 else rising, parameters["select_delay_s"])
-    offsets = injection_offsets(centres, selected, tank_period)
     signs, holds = held_sign(centres, rising, falling, SELECTED_SIGN)
-    residual = float(np.mean(offsets[-10:]))
-    kick = float(np.mean(kicks(np.sort(np.concatenate([rising, falling])), centres[-10:])))
-    print(f"first_pulse_offset_ps = {offsets[0] * 1e12:.3f}")
     print(f"pulses_on_selected_sign = {int(np.sum(signs[-10:] == SELECTED_SIGN))}")
-    print(f"injection_offset_ps = {residual * 1e12:.3f}")
-    print(f"kick_ps = {kick * 1e12:.3f}")
-    failures = []
+    failures = [] if holds else ["the injection holds a tank crossing of the other sign (false lock)"]
+    try:
+        offsets = injection_offsets(centres, selected, tank_period)
+    except ValueError as error:
+        return failures + [f"the pulses do not stay near the crossing SELPULSE marks ({error})"]
+    print(f"first_pulse_offset_ps = {offsets[0] * 1e12:.3f}")
     if not captured(offsets[0], tank_period):
         failures.append(f"the first pulse after the release lands {offsets[0] * 1e12:.1f} ps from the selected"
                         f" crossing, outside its capture range of {tank_period / 4 * 1e12:.1f} ps")
-    if not holds:
-        failures.append("the injection holds a tank crossing of the other sign (false lock)")
+    residual = float(np.mean(offsets[-10:]))
+    kick = float(np.mean(kicks(np.sort(np.concatenate([rising, falling])), centres[-10:])))
+    print(f"injection_offset_ps = {residual * 1e12:.3f}")
+    print(f"kick_ps = {kick * 1e12:.3f}")
 
     # type-I gain per cycle at the lock point, from the characterised tuning and the sine's slope there
     offset = presets["vctrl"] - parameters["vcm_v"]

@@ -65,11 +65,10 @@ def test_pulse_on_the_selected_crossing_passes(capsys):
 
 
 def test_pulse_on_the_other_crossing_fails(capsys):
-    # The pulse sits on the rising crossing half a tank period before the one SELPULSE marks, so no selected
-    # crossing is within reach of it and the bench stops on the measurement's error.
-    wave, selects = loop_wave(3e-12, crossing_sign=+1)
-    with pytest.raises(ValueError, match="no selected crossing"):
-        figures(wave, selects)
+    # the pulse sits on the rising crossing half a tank period before the one SELPULSE marks
+    failures = figures(*loop_wave(3e-12, crossing_sign=+1))
+    assert any("other sign" in failure for failure in failures)
+    assert any("do not stay near" in failure for failure in failures)
 
 
 def test_pulse_on_the_other_crossing_within_reach_fails(capsys):
