@@ -62,7 +62,8 @@ Cckbb ckbb 0 34f
 
 * real selpulse on tank r, one window after div rises
 Vdiv div 0 pulse(0 {vreg} 5.5n 30p 30p 20n 40n)
-Xcsl ckr ckbr div 0 selpulse ph clkh vreg 0 csl
+Xdivr ckr ckbr halfr divr vreg 0 div32
+Xcsl halfr div 0 selpulse ph clkh vreg 0 csl
 Cselpulse selpulse 0 20f
 Xsel vcm selpulse ph outsel vreg 0 rspd
 Voutsel outsel 0 {vreg/2}

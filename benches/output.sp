@@ -6,12 +6,12 @@ Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
 
 * clock group as wired in the IP
-Xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg 0
+Xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb half div clk_out vcm nbias vreg 0
 + mimvane_clock
 Cload clk_out 0 200f
 
-* loads of ck, ckb and div: the clock selection, with refclk held low
-Xcsl ck ckb div refclk selpulse ph clkh vreg 0 csl
+* loads of half and div: the clock selection, with refclk held low
+Xcsl half div refclk selpulse ph clkh vreg 0 csl
 Vrefclk refclk_source 0 0
 Rrefclk refclk_source refclk 1k
 Cwrefclk refclk 0 20f

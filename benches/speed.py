@@ -117,8 +117,8 @@ XRP refclk refin vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XRN refclk refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 Xtb p n ck ckb vtb 0 tank_buffer
-Xdiv ck div vdiv 0 div32
-Xcsl ck ckb div refclk selpulse ph clkh vcsl 0 csl
+Xdiv ck ckb half div vdiv 0 div32
+Xcsl half div refclk selpulse ph clkh vcsl 0 csl
 
 * wire between blocks, doubled
 Cwck ck 0 10f
@@ -146,10 +146,9 @@ Cclkh clkh 0 20f
 * div against ck is met at about 12 ps steps, and at each one the frequency is a little higher.
 .param ratio=8 slips=3 slip_time=155e-9
 Vcslp vcslp 0 {vreg}
-Bckp ckp 0 V = v(ck)
-Bckbp ckbp 0 V = v(ckb)
+Bhalfp halfp 0 V = v(half)
 Bdivp divp 0 V = {vreg}*0.5*(1 + tanh(12*sin(2*pi*(tankphase(time) + slips*time/slip_time)/ratio)))
-Xcslp ckp ckbp divp refclk selp php clkhp vcslp 0 csl
+Xcslp halfp divp refclk selp php clkhp vcslp 0 csl
 Cwselp selp 0 20f
 Cwphp php 0 20f
 Cwclkhp clkhp 0 30f

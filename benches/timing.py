@@ -91,7 +91,7 @@ def chain_deck(corner, bands, gate):
         "Cshare_cal share_cal 0 0.3p",
         "Rvctrl vcm vctrl 10k",
         "Cvctrl vctrl 0 0.3p",
-        "xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg 0"
+        "xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb half div clk_out vcm nbias vreg 0"
         " mimvane_clock",
         "Cclk_out clk_out 0 200f",
         "Cdiv div 0 5f",
@@ -101,7 +101,7 @@ def chain_deck(corner, bands, gate):
         "Vdiv div_src 0 pulse(0 {vreg} 4n 30p 30p 20n 40n)",
         "Xdivdrv div_src divb vreg 0 timing_driver",
         "Xdivdrv2 divb divsel vreg 0 timing_driver",
-        "xcsl ck ckb divsel refclk selpulse ph clkh vreg 0 csl",
+        "xcsl half divsel refclk selpulse ph clkh vreg 0 csl",
         "Cwselpulse selpulse 0 20f",
         "Cwph ph 0 20f",
         "Cwclkh clkh 0 20f",

@@ -1,35 +1,93 @@
-* Divide-by-32, five TSPC toggle stages
-.subckt div32 ck div vreg vss
+* Divide-by-32: current-mode divide-by-2 on ck and ckb, converted to CMOS as half, then four TSPC stages
+.subckt div32 ck ckb half div vreg vss
 
-* first stage, good to 4.0 GHz at ss -40 C 1.45 V from a 30 ps clock
-XP11 x1 q1 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ wide pull-up stack, a must rise within half a cycle
-XP21 a1 ck x1 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ wide pull-up stack, a must rise within half a cycle
-XN11 a1 q1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ wide pull-up stack, a must rise within half a cycle
-XP31 b1 ck vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ precharge and evaluate
-XN21 b1 a1 y1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ precharge and evaluate
-XN31 y1 ck vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ precharge and evaluate
-XP41 q1 b1 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ drives stage 2 clock
-XN41 q1 ck z1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ drives stage 2 clock
-XN51 z1 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ drives stage 2 clock
-Cwa1 a1 vss 1f $ wire
-Cwb1 b1 vss 1f $ wire
-Cwq1 q1 vss 1.5f $ wire
+* tail bias
+XRT vreg vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ about 35 uA into the diode at ss -40 C
+XNT vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ mirror unit, long for matching
+Cwvbn vbn vss 1f $ wire
 
-* second stage at half rate
+* master, tracks while ck is high
+XRLMP vreg mp vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ about 3 kohm at ss -40 C, 0.4 V swing
+XRLMN vreg mn vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ about 3 kohm at ss -40 C, 0.4 V swing
+XNDMP mn sn dm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ data pair
+XNDMN mp sp dm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ data pair
+XNHMP mn mp hm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ hold pair, loop gain above 1 at ss -40 C
+XNHMN mp mn hm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ hold pair, loop gain above 1 at ss -40 C
+XNCMT dm ck tm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ clock pair, steers the whole tail
+XNCMH hm ckb tm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ clock pair, steers the whole tail
+XNTM tm vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ tail, four mirror units
+Cwmp mp vss 1.5f $ wire
+Cwmn mn vss 1.5f $ wire
+Cwdm dm vss 0.5f $ wire
+Cwhm hm vss 0.5f $ wire
+Cwtm tm vss 0.5f $ wire
+
+* slave, tracks while ckb is high
+XRLSP vreg sp vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ about 3 kohm at ss -40 C, 0.4 V swing
+XRLSN vreg sn vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ about 3 kohm at ss -40 C, 0.4 V swing
+XNDSP sn mp ds vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ data pair
+XNDSN sp mn ds vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ data pair
+XNHSP sn sp hs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ hold pair, loop gain above 1 at ss -40 C
+XNHSN sp sn hs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ hold pair, loop gain above 1 at ss -40 C
+XNCST ds ckb ts vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ clock pair, steers the whole tail
+XNCSH hs ck ts vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ clock pair, steers the whole tail
+XNTS ts vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ tail, four mirror units
+Cwsp sp vss 1.5f $ wire
+Cwsn sn vss 1.5f $ wire
+Cwds ds vss 0.5f $ wire
+Cwhs hs vss 0.5f $ wire
+Cwts ts vss 0.5f $ wire
+
+* The converter loads sp only, so sn carries a capacitor of the converter's input to keep the
+* latch's two sides balanced.
+XCDUM sn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about the converter's input load
+
+* converter pfet bias
+XPR vbp vbp vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ mirror unit
+XRR vbp vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ about half the tank buffer's mirror current
+Cwvbp vbp vss 1f $ wire
+
+* converter input stage, split gate as in the tank buffer
+XCNI gni sp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12 fF, six times the nfet gate
+XCPI gpi sp sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, four times the pfet gate
+XRNI gni ai vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ self-bias
+XRPI gpi vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ mirror bias
+XNAI ai gni vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ matched to the pfet at the mirror current
+XPAI ai gpi vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ three mirror units
+Cwgni gni vss 1f $ wire
+Cwgpi gpi vss 1f $ wire
+Cwai ai vss 1f $ wire
+
+* converter second stage, its nfet gate on ai
+XCFI gfi ai sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, five times the pfet gate
+XRFI gfi vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ mirror bias
+XNFI fi ai vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ 1.5 times the input stage
+XPFI fi gfi vreg vreg sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad={4.5*0.29} as={4.5*0.29} pd={2*(4.5+0.29)} ps={2*(4.5+0.29)} $ 1.5 times the input stage
+Cwgfi gfi vss 1f $ wire
+Cwfi fi vss 1f $ wire
+
+* half driver, AC-coupled and self-biased for a duty cycle near 50 %
+XCCI gci fi sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, keeps most of the swing on the gate
+XRCI gci half vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ self-bias at the trip point
+XPOI half gci vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} $ the selection and the first TSPC stage, about 20 fF
+XNOI half gci vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ sharper fall, the sampling edge
+Cwgci gci vss 1f $ wire
+
+* TSPC stage 1, clocked by half
 XP12 x2 q2 vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ half-rate stage
-XP22 a2 q1 x2 vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ half-rate stage
+XP22 a2 half x2 vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ half-rate stage
 XN12 a2 q2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ half-rate stage
-XP32 b2 q1 vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ half-rate stage
+XP32 b2 half vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ half-rate stage
 XN22 b2 a2 y2 vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)} $ half-rate stage
-XN32 y2 q1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)} $ half-rate stage
+XN32 y2 half vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)} $ half-rate stage
 XP42 q2 b2 vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ half-rate stage
-XN42 q2 q1 z2 vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)} $ half-rate stage
+XN42 q2 half z2 vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)} $ half-rate stage
 XN52 z2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad={0.75*0.29} as={0.75*0.29} pd={2*(0.75+0.29)} ps={2*(0.75+0.29)} $ half-rate stage
 Cwa2 a2 vss 1f $ wire
 Cwb2 b2 vss 1f $ wire
 Cwq2 q2 vss 1.5f $ wire
 
-* stages 3 to 5
+* TSPC stages 2 to 4
 XP13 x3 q3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad={0.7*0.29} as={0.7*0.29} pd={2*(0.7+0.29)} ps={2*(0.7+0.29)} $ minimum stage
 XP23 a3 q2 x3 vreg sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad={0.7*0.29} as={0.7*0.29} pd={2*(0.7+0.29)} ps={2*(0.7+0.29)} $ minimum stage
 XN13 a3 q3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ minimum stage
