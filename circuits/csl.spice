@@ -84,14 +84,14 @@ Cwb4 b4 vss 1f $ wire
 Cwen en vss 1f $ wire
 
 * selpulse = half and en, falling with half
-XPG1 gate half vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ the sampling edge
+XPG1 gate half vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ the sampling edge
 XPG2 gate en vreg vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ holds gate high outside the window
-XNG1 gate half g1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ half device next to the output
-XNG2 g1 en vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ enable device
-XPS selpulse gate vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)} $ reaches the rail within a quarter period into the sampler and 20 fF of wire
-XNS selpulse gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} $ the sampling edge
+XNG1 gate half g1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)} $ half device next to the output
+XNG2 g1 en vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)} $ enable device
+XPS selpulse gate vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad={24*0.29} as={24*0.29} pd={2*(24+0.29)} ps={2*(24+0.29)} $ reaches the rail within a quarter period into the sampler and 20 fF of wire
+XNS selpulse gate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ the sampling edge
 Cwg1 g1 vss 0.5f $ wire
-Cwgate gate vss 2f $ wire
+Cwgate gate vss 3f $ wire
 
 * ping-pong phase, toggled on the falling edge of refclk
 XPR rb refclk vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ refclk inverter

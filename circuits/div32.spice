@@ -59,18 +59,18 @@ Cwgpi gpi vss 1f $ wire
 Cwai ai vss 1f $ wire
 
 * converter second stage, its nfet gate on ai
-XCFI gfi ai sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, five times the pfet gate
+XCFI gfi ai sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, five times the pfet gate
 XRFI gfi vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ mirror bias
-XNFI fi ai vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ 1.5 times the input stage
-XPFI fi gfi vreg vreg sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad={4.5*0.29} as={4.5*0.29} pd={2*(4.5+0.29)} ps={2*(4.5+0.29)} $ 1.5 times the input stage
+XNFI fi ai vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ twice the input stage
+XPFI fi gfi vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)} $ twice the input stage
 Cwgfi gfi vss 1f $ wire
 Cwfi fi vss 1f $ wire
 
 * half driver, AC-coupled and self-biased for a duty cycle near 50 %
-XCCI gci fi sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, keeps most of the swing on the gate
+XCCI gci fi sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, keeps most of the swing on the gate
 XRCI gci half vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ self-bias at the trip point
-XPOI half gci vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} $ the selection and the first TSPC stage, about 20 fF
-XNOI half gci vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ sharper fall, the sampling edge
+XPOI half gci vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ the selection and the first TSPC stage, about 20 fF
+XNOI half gci vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad={2.5*0.29} as={2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)} $ sharper fall, the sampling edge
 Cwgci gci vss 1f $ wire
 
 * TSPC stage 1, clocked by half
