@@ -94,10 +94,9 @@ wrdata osc_low.txt v(op) v(on) v(vosc) v(vctrl) v(vcm)
 .end
 """
 
-# Tank stand-in. It holds 3.0 GHz for 5 ns, then climbs to 4.2 GHz at 8 GHz/us (1.9% per divider
-# period at 3.7 GHz), with the swing per side that the oscillator deck measured for the weakest
-# band. meas/speed.py holds the same numbers.
-SWEEP = """.param fstart=3.0e9 thold=5e-9 rate=8e15
+# Tank stand-in with the swing per side that the oscillator deck measured for the weakest band.
+# Its start, hold, climb and end come from meas/speed.py's Plan for the oscillator's top.
+SWEEP = """.param fstart=FSTART thold=THOLD rate=RATE tstop=TSTOP
 .func tankphase(t) {fstart*t + (t > thold ? 0.5*rate*(t-thold)*(t-thold) : 0)}
 Vamp vamp 0 SWING
 Bp sp 0 V = {vreg} + v(vamp)*sin(2*pi*tankphase(time))
@@ -105,61 +104,72 @@ Bn sn 0 V = {vreg} - v(vamp)*sin(2*pi*tankphase(time))
 Rp sp p 50
 Rn sn n 50
 
-* one supply per block for the currents
+* one supply per block for the currents, and one for the loads
 Vtb vtb 0 {vreg}
 Vdiv vdiv 0 {vreg}
 Vcsl vcsl 0 {vreg}
-Vref vref 0 {vreg}
+Vload vload 0 {vreg}
 
 * refclk at 100 MHz behind a kit inverter
 Vrefin refin 0 pulse(0 {vreg} 2n 50p 50p 4.95n 10n)
-XRP refclk refin vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRP refclk refin vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN refclk refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 Xtb p n ck ckb vtb 0 tank_buffer
 Xdiv ck ckb half div vdiv 0 div32
 Xcsl half div refclk selpulse ph clkh vcsl 0 csl
 
-* wire between blocks, doubled
-Cwck ck 0 10f
-Cwckb ckb 0 10f
+* loads as at the top level: the output buffer into its pad on ck, the sampler on selpulse and ph,
+* the logic clock on clkh, and the wire estimates of mimvane.spice
+Xout ck clk_out vload 0 outbuf
+Cpad clk_out 0 200f
+Vref_s ref_source 0 {0.42*vreg}
+Rref_s ref_source ref_s 1k
+Xrspd ref_s selpulse ph share vload 0 rspd
+Xfilter share vctrl 0 loop_filter
+Cwck ck 0 30f
+Cwckb ckb 0 20f
+Cwhalf half 0 10f
 Cwdiv div 0 10f
-Cwsel selpulse 0 10f
-Cwph ph 0 10f
-Cwclkh clkh 0 10f
-Cwref refclk 0 10f
+Cwselpulse selpulse 0 20f
+Cwph ph 0 20f
+Cwclkh clkh 0 20f
+Cwrefclk refclk 0 20f
+Cwref_s ref_s 0 40f
+Cwshare share 0 10f
+Cwvctrl vctrl 0 20f
+* the calibration sampler's phase input and the logic's clock pin
+Cph_cal ph 0 10f
+Cclkh clkh 0 5f
 
-* next stages not in this deck: outbuf input on ck, sampler drivers
-* on selpulse and ph, logic on clkh
-Cout ck 0 5f
 * The frequency counter's input, on the logic's 1.8 V supply, loads div.
 Vdd vdd 0 {vdd}
 XMcountp count div vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic input
 XMcountn count div 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic input
 Ccount count 0 2f
-Csel selpulse 0 10f
-Cph ph 0 10f
-Cclkh clkh 0 20f
 
-* Phase copy: a second csl, clocked by ideal copies of ck and ckb, whose div comes from a
-* divide-by-8 stand-in that slips three whole tank cycles against it every 155 ns. Every phase of
-* div against ck is met at about 12 ps steps, and at each one the frequency is a little higher.
-.param ratio=8 slips=3 slip_time=155e-9
+* Phase copy: a second csl on a copy of half, whose div comes from a divide-by-16 stand-in that
+* slips 2.5 tank cycles against the tank over the run. Every phase of div against half is met, at
+* about 0.2 tank cycle steps. A divide-by-8 would give the selection less time than its retiming
+* latency of about eight tank cycles. selp carries the sampler's input gates as a capacitor.
+.param ratio=16 slips=2.5
 Vcslp vcslp 0 {vreg}
 Bhalfp halfp 0 V = v(half)
-Bdivp divp 0 V = {vreg}*0.5*(1 + tanh(12*sin(2*pi*(tankphase(time) + slips*time/slip_time)/ratio)))
+Bdivp divp 0 V = {vreg}*0.5*(1 + tanh(30*sin(2*pi*(tankphase(time) + slips*time/tstop)/ratio)))
 Xcslp halfp divp refclk selp php clkhp vcslp 0 csl
-Cwselp selp 0 20f
-Cwphp php 0 20f
-Cwclkhp clkhp 0 30f
+Cwselp selp 0 40f
+Cwphp php 0 30f
+Cwclkhp clkhp 0 25f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran 1p 155n 0 4.5p
-wrdata speed.txt v(p) v(n) v(ck) v(div) v(selpulse) v(divp) v(selp) v(vtb) v(vamp) i(vtb) i(vdiv) i(vcsl)
+option klu
+tran 1p TSTOP 0 5p
+let slave = v(xdiv.sp) - v(xdiv.sn)
+wrdata speed.txt v(p) v(n) v(ck) v(ckb) v(half) slave v(div) v(selpulse) v(divp) v(selp) v(vtb) v(vamp) i(vtb) i(vdiv) i(vcsl)
 .endc
 .end
 """
@@ -196,10 +206,13 @@ def oscillator_deck(point):
     return preamble(point, "Speed bench oscillator: highest frequency and weakest swing") + OSCILLATOR
 
 
-def sweep_deck(point, swing_v):
+def sweep_deck(point, swing_v, f_osc_max_hz):
     if not swing_v > 0:
         raise ValueError(f"the oscillator swings {swing_v} V a side")
-    body = SWEEP.replace("SWING", f"{swing_v:.6g}")
+    plan = speed.Plan(f_osc_max_hz)
+    body = (SWEEP.replace("SWING", f"{swing_v:.6g}").replace("FSTART", f"{plan.f_start_hz:.6g}")
+            .replace("THOLD", f"{plan.hold_end_s:.6g}").replace("RATE", f"{plan.rate_hz_per_s:.6g}")
+            .replace("TSTOP", f"{plan.stop_s:.6g}"))
     return preamble(point, "Speed bench sweep: tank buffer, divide-by-32 and clock selection") + body
 
 
@@ -230,15 +243,13 @@ def main():
 
         # path sweep
         deck = point.folder / "speed_sweep.sp"
-        deck.write_text(sweep_deck(point, swing))
+        deck.write_text(sweep_deck(point, swing, f_osc_max))
         cpu_sweep = run(deck)
         results = speed.figures(read_wrdata(point.folder / "speed.txt"), f_osc_max, swing)
     except (ValueError, KeyError, RuntimeError, OSError) as error:
         print(f"speed: {error}", file=sys.stderr)
         return 1
 
-    if "selpulse_delay_ps" not in results:
-        print("speed: no selpulse fall near 3.2 GHz, selpulse_delay_ps left out", file=sys.stderr)
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s_oscillator = {cpu_oscillator:.1f}")

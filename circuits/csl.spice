@@ -86,9 +86,9 @@ Cwen en vss 1f $ wire
 * selpulse = half and en, falling with half
 XPG1 gate half vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ the sampling edge
 XPG2 gate en vreg vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ holds gate high outside the window
-XNG1 gate half g1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)} $ half device next to the output
-XNG2 g1 en vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)} $ enable device
-XPS selpulse gate vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad={24*0.29} as={24*0.29} pd={2*(24+0.29)} ps={2*(24+0.29)} $ reaches the rail within a quarter period into the sampler and 20 fF of wire
+XNG1 gate half g1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ half device next to the output
+XNG2 g1 en vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ enable device
+XPS selpulse gate vreg vreg sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad={36*0.29} as={36*0.29} pd={2*(36+0.29)} ps={2*(36+0.29)} $ reaches the rail within a quarter period into the sampler and 20 fF of wire
 XNS selpulse gate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ the sampling edge
 Cwg1 g1 vss 0.5f $ wire
 Cwgate gate vss 3f $ wire

@@ -12,23 +12,30 @@ OSC_MIN_CYCLES = 6
 # the stand-in must swing what the weakest band gives, to this share
 SWING_TOLERANCE = 0.02
 
-# tank stand-in timing, as in benches/speed.py
-F_START_HZ = 3.0e9
-HOLD_END_S = 5e-9
+# Tank stand-in, as in benches/speed.py. It holds START_SHARE of the oscillator's top until
+# HOLD_END_S, then climbs at RATE_HZ_PER_S (about 2 % per divider period) to STOP_SHARE of it.
+# A path that works to the end reads a margin just under STOP_SHARE, the f_sweep_end_ghz figure.
+START_SHARE = 0.97
+STOP_SHARE = 1.13
+HOLD_END_S = 3e-9
 RATE_HZ_PER_S = 8e15
 DIVIDE_RATIO = 32
-PHASE_RATIO = 8
+PHASE_RATIO = 16
 
 # periods are judged from here on, once the buffer's self-bias has settled
-COUNT_FROM_S = 12e-9
+COUNT_FROM_S = 8e-9
 
-# delays, duty cycle and currents are read around 3.2 GHz
-F_READ_HZ = 3.2e9
-READ_HALF_WIDTH_S = 3e-9
-SELPULSE_HALF_WIDTH_S = 5e-9
+# delays, duty cycles and currents are read over this time from COUNT_FROM_S, near the start frequency
+READ_LENGTH_S = 16e-9
 
 # a selpulse fall counts only if it crosses all three levels, as a share of vreg
 PULSE_LEVELS = (0.2, 0.5, 0.8)
+
+# the speed_margin row's 5 %
+MARGIN_SHARE = 0.05
+
+# SELPULSE has reached the rail once it is within this share of vreg
+SETTLED_SHARE = 0.98
 
 
 def oscillator_frequency(data, settle_s=OSC_SETTLE_S):
@@ -51,8 +58,24 @@ def oscillator_swing(data, start_s=OSC_SWING_FROM_S):
     return min(0.5 * float(np.ptp(data[name][inside])) for name in ("v(op)", "v(on)"))
 
 
-def read_time(f_hz=F_READ_HZ):
-    return HOLD_END_S + (f_hz - F_START_HZ) / RATE_HZ_PER_S
+class Plan:
+    """Tank stand-in for an oscillator whose top is f_osc_max_hz."""
+
+    def __init__(self, f_osc_max_hz):
+        if not f_osc_max_hz > 0:
+            raise ValueError(f"oscillator top {f_osc_max_hz} Hz")
+        self.f_start_hz = round(START_SHARE * f_osc_max_hz, -6)
+        self.f_stop_hz = round(STOP_SHARE * f_osc_max_hz, -6)
+        self.hold_end_s = HOLD_END_S
+        self.rate_hz_per_s = RATE_HZ_PER_S
+        self.stop_s = HOLD_END_S + (self.f_stop_hz - self.f_start_hz) / RATE_HZ_PER_S
+
+    def frequency(self, t):
+        return self.f_start_hz + self.rate_hz_per_s * np.clip(np.asarray(t) - self.hold_end_s, 0, None)
+
+    def phase(self, t):
+        late = np.clip(np.asarray(t) - self.hold_end_s, 0, None)
+        return self.f_start_hz * np.asarray(t) + 0.5 * self.rate_hz_per_s * late ** 2
 
 
 def selpulse_falls(t, selpulse, vreg):
@@ -106,19 +129,68 @@ def max_working_frequency(periods, ratio=DIVIDE_RATIO):
     return best
 
 
-def selpulse_lags(t, ck, selpulse, vreg, periods, f_max_hz):
-    """Delay in s from the last ck fall to the selpulse fall, for each good period up to f_max_hz."""
-    ck_falls = crossings(t, ck, 0.5 * vreg, "fall")
-    sel_falls = crossings(t, selpulse, 0.5 * vreg, "fall")
+def latest(edges, time):
+    earlier = edges[edges < time]
+    if not len(earlier):
+        raise ValueError(f"no edge before {time} s")
+    return earlier[-1]
+
+
+def sampling_delays(t, tank, clock, slave, half, selpulse, vreg, periods, f_max_hz):
+    """(frequency, delay) from the tank's falling crossing to each good selpulse fall up to f_max_hz.
+
+    The delay spans more than a tank period, so it is followed back one stage at a time, each step
+    shorter than the period of the edge it looks for: selpulse's fall to the latest fall of half,
+    to the latest rising crossing of the divide-by-2's slave output (sp - sn), to the latest falling
+    crossing of its clock (ck - ckb), to the latest falling crossing of the tank (p - n). The
+    latches switch where ck and ckb cross, which can come well before ck's own half-swing point
+    when ck does not reach the rails.
+    """
+    level = 0.5 * vreg
+    tank_falls = crossings(t, tank, 0.0, "fall")
+    ck_falls = crossings(t, clock, 0.0, "fall")
+    slave_rises = crossings(t, slave, 0.0, "rise")
+    half_falls = crossings(t, half, level, "fall")
+    sel_falls = crossings(t, selpulse, level, "fall")
     delays = []
     for begin, end, _, pulses, frequency in periods:
         if pulses != 1 or frequency > f_max_hz:
             continue
         fall = sel_falls[(sel_falls >= begin) & (sel_falls < end)][0]
-        earlier = ck_falls[ck_falls < fall]
-        if len(earlier):
-            delays.append(fall - earlier[-1])
+        edge = latest(tank_falls, latest(ck_falls, latest(slave_rises, latest(half_falls, fall))))
+        delays.append((frequency, fall - edge))
     return delays
+
+
+def selpulse_settling(t, selpulse, vreg, periods, f_limit_hz):
+    """Worst settling time as a share of a quarter tank period, and the lowest peak, of the good pulses up to f_limit_hz.
+
+    Settling runs from the 50 % rise to the first time selpulse is within SETTLED_SHARE of vreg. A
+    pulse that never gets there counts as settling over its whole width.
+    """
+    rises = crossings(t, selpulse, 0.5 * vreg, "rise")
+    falls = crossings(t, selpulse, 0.5 * vreg, "fall")
+    settled = crossings(t, selpulse, SETTLED_SHARE * vreg, "rise")
+    shares, peaks = [], []
+    for begin, end, _, pulses, frequency in periods:
+        if pulses != 1 or frequency > f_limit_hz:
+            continue
+        rise = rises[(rises >= begin) & (rises < end)]
+        if not len(rise):
+            continue
+        fall = falls[falls > rise[0]]
+        if not len(fall):
+            continue
+        inside = (t >= rise[0]) & (t <= fall[0])
+        if np.count_nonzero(inside) < 2:
+            continue
+        high = settled[(settled >= rise[0]) & (settled < fall[0])]
+        settle = (high[0] if len(high) else fall[0]) - rise[0]
+        shares.append(settle * frequency * 4)
+        peaks.append(float(np.max(selpulse[inside])))
+    if not shares:
+        raise ValueError(f"no whole selpulse below {f_limit_hz} Hz")
+    return max(shares), min(peaks)
 
 
 def edge_delay(t, reference, reference_edge, target, target_edge, level, start_s, stop_s):
@@ -187,6 +259,7 @@ def figures(data, f_osc_max_hz, osc_swing_v):
     t = data["time"]
     tank = data["v(p)"] - data["v(n)"]
     ck = data["v(ck)"]
+    half = data["v(half)"]
     vreg = float(np.median(data["v(vtb)"]))
     if vreg <= 0:
         raise ValueError("no supply voltage")
@@ -195,34 +268,34 @@ def figures(data, f_osc_max_hz, osc_swing_v):
     stand_in = float(np.median(data["v(vamp)"]))
     if abs(stand_in - osc_swing_v) > SWING_TOLERANCE * osc_swing_v:
         raise ValueError(f"the tank stand-in swings {stand_in:.4f} V a side, the oscillator {osc_swing_v:.4f} V")
+    plan = Plan(f_osc_max_hz)
+    if t[-1] < 0.99 * plan.stop_s:
+        raise ValueError(f"the run ends at {t[-1]} s, the sweep at {plan.stop_s} s")
 
     path = divider_periods(t, tank, data["v(div)"], data["v(selpulse)"], vreg, COUNT_FROM_S)
     f_path = max_working_frequency(path)
     phase = divider_periods(t, tank, data["v(divp)"], data["v(selp)"], vreg, COUNT_FROM_S)
     f_phase = max_working_frequency(phase, PHASE_RATIO)
     f_max = min(f_path, f_phase)
-    lags = (selpulse_lags(t, ck, data["v(selpulse)"], vreg, path, f_max)
-            + selpulse_lags(t, ck, data["v(selp)"], vreg, phase, f_max))
-    if len(lags) < 2:
-        raise ValueError(f"only {len(lags)} selpulse falls to compare")
-    spread = max(lags) - min(lags)
 
-    centre = read_time()
-    window = (centre - READ_HALF_WIDTH_S, centre + READ_HALF_WIDTH_S)
+    slave = data["slave"]
+    clock = ck - data["v(ckb)"]
+    delays = [delay for _, delay in
+              sampling_delays(t, tank, clock, slave, half, data["v(selpulse)"], vreg, path, f_max)
+              + sampling_delays(t, tank, clock, slave, half, data["v(selp)"], vreg, phase, f_max)]
+    if len(delays) < 2:
+        raise ValueError(f"only {len(delays)} selpulse falls to compare")
+    # settling is judged up to the margin's frequency, above where the loop runs
+    settle, peak = selpulse_settling(t, data["v(selpulse)"], vreg, path, min(f_max, f_osc_max_hz * (1 + MARGIN_SHARE)))
+
+    window = (COUNT_FROM_S, COUNT_FROM_S + READ_LENGTH_S)
     inside = (t >= window[0]) & (t <= window[1])
     if np.count_nonzero(inside) < 2:
-        raise ValueError("the run ends before the tank reaches 3.2 GHz")
-    ck_delay = edge_delay(t, tank, "rise", ck, "rise", level, *window)
-    ck_fall_delay = edge_delay(t, tank, "fall", ck, "fall", level, *window)
-
-    # Both copies see the same ck. Where neither passes a pulse near 3.2 GHz the delay is left out.
-    near = (centre - SELPULSE_HALF_WIDTH_S, centre + SELPULSE_HALF_WIDTH_S)
-    follows = []
-    for name in ("v(selpulse)", "v(selp)"):
-        try:
-            follows.append(follow_delay(t, ck, data[name], level, "fall", *near))
-        except ValueError:
-            pass
+        raise ValueError("the run ends before the read window")
+    read = [period for period in path if window[0] <= period[0] < window[1] and period[3] == 1]
+    if not read:
+        raise ValueError("no good divider period in the read window")
+    read_delay = sampling_delays(t, tank, clock, slave, half, data["v(selpulse)"], vreg, read[:1], np.inf)
 
     results = {
         "f_osc_max_ghz": f_osc_max_hz / 1e9,
@@ -230,14 +303,19 @@ def figures(data, f_osc_max_hz, osc_swing_v):
         "f_max_ghz": f_max / 1e9,
         "f_max_path_ghz": f_path / 1e9,
         "f_max_phase_ghz": f_phase / 1e9,
+        "f_sweep_end_ghz": plan.f_stop_hz / 1e9,
         "margin_pct": margin_pct(f_max, f_osc_max_hz),
-        "ck_delay_ps": ck_delay * 1e12,
-        "selpulse_delay_ps": (ck_fall_delay + follows[0]) * 1e12 if follows else None,
-        "selpulse_spread_ps": spread * 1e12,
+        "f_read_ghz": read_delay[0][0] / 1e9,
+        "ck_delay_ps": edge_delay(t, tank, "rise", ck, "rise", level, *window) * 1e12,
+        "selpulse_delay_ps": read_delay[0][1] * 1e12,
+        "selpulse_spread_ps": (max(delays) - min(delays)) * 1e12,
+        "selpulse_settle_pct": 100.0 * settle,
+        "selpulse_peak_v": peak,
         "ck_duty_pct": 100.0 * duty_cycle(t, ck, level, *window),
+        "half_duty_pct": 100.0 * duty_cycle(t, half, level, *window),
         "ck_swing_pct": 100.0 * float(np.max(ck[inside]) - np.min(ck[inside])) / vreg,
         "i_tank_buffer_ma": mean_current(t, data["i(vtb)"], *window) * 1e3,
         "i_div32_ma": mean_current(t, data["i(vdiv)"], *window) * 1e3,
         "i_csl_ma": mean_current(t, data["i(vcsl)"], *window) * 1e3,
     }
-    return {name: value for name, value in results.items() if value is not None}
+    return results
