@@ -73,7 +73,7 @@ alter vtrim2 dc = $&level
 alter vtrim3 dc = $&level
 alter vtrim4 dc = $&level
 alter vctrl dc = 0.32
-tran 5p 10n 0 5p
+tran 5p 8.5n 0 5p
 wrdata osc_top.txt v(op) v(on) v(vosc) v(vctrl) v(vcm)
 destroy all
 
@@ -88,7 +88,7 @@ alter vtrim2 dc = 0
 alter vtrim3 dc = 0
 alter vtrim4 dc = 0
 alter vctrl dc = -0.32
-tran 5p 10n 0 5p
+tran 5p 8.5n 0 5p
 wrdata osc_low.txt v(op) v(on) v(vosc) v(vctrl) v(vcm)
 .endc
 .end

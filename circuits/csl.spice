@@ -84,7 +84,7 @@ Cwb4 b4 vss 1f $ wire
 Cwen en vss 1f $ wire
 
 * selpulse = half and en, falling with half
-XPG1 gate half vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ the sampling edge
+XPG1 gate half vreg vreg sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)} $ the sampling edge, lifts the output stage's 46 um of gate
 XPG2 gate en vreg vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ holds gate high outside the window
 XNG1 gate half g1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ half device next to the output
 XNG2 g1 en vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ enable device

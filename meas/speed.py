@@ -5,8 +5,8 @@ import numpy as np
 from meas.edges import crossings
 
 # oscillator deck ahead of the sweep, as in benches/speed.py
-OSC_SETTLE_S = 6.5e-9
-OSC_SWING_FROM_S = 7.5e-9
+OSC_SETTLE_S = 6e-9
+OSC_SWING_FROM_S = 6.5e-9
 OSC_MIN_CYCLES = 6
 
 # the stand-in must swing what the weakest band gives, to this share
@@ -16,9 +16,9 @@ SWING_TOLERANCE = 0.02
 # HOLD_END_S, then climbs at RATE_HZ_PER_S (about 2 % per divider period) to STOP_SHARE of it.
 # A path that works to the end reads a margin just under STOP_SHARE, the f_sweep_end_ghz figure.
 START_SHARE = 0.97
-STOP_SHARE = 1.13
+STOP_SHARE = 1.10
 HOLD_END_S = 3e-9
-RATE_HZ_PER_S = 8e15
+RATE_HZ_PER_S = 9e15
 DIVIDE_RATIO = 32
 PHASE_RATIO = 16
 

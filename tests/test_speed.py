@@ -142,7 +142,7 @@ def oscillator(frequency_hz=3.3e9, swing_p=0.3, swing_n=0.3, stop_s=10e-9, step_
 
 def test_plan_brackets_the_oscillator():
     assert PLAN.f_start_hz == pytest.approx(0.97 * F_OSC, rel=1e-3)
-    assert PLAN.f_stop_hz == pytest.approx(1.13 * F_OSC, rel=1e-3)
+    assert PLAN.f_stop_hz == pytest.approx(1.10 * F_OSC, rel=1e-3)
     assert PLAN.frequency(PLAN.stop_s) == pytest.approx(PLAN.f_stop_hz)
     assert PLAN.frequency(1e-9) == PLAN.f_start_hz
     with pytest.raises(ValueError):
@@ -151,16 +151,16 @@ def test_plan_brackets_the_oscillator():
 
 def test_clean_sweep_works_to_the_end():
     result = figures(clean())
-    # the last whole divider period ends short of the sweep's 3.955 GHz
-    assert 3.85 < result["f_max_ghz"] < 3.955
-    assert result["f_sweep_end_ghz"] == pytest.approx(3.955)
+    # the last whole divider period ends short of the sweep's 3.85 GHz
+    assert 3.75 < result["f_max_ghz"] < 3.85
+    assert result["f_sweep_end_ghz"] == pytest.approx(3.85)
     assert result["f_max_ghz"] == min(result["f_max_path_ghz"], result["f_max_phase_ghz"])
 
 
 def test_max_frequency_stops_at_missing_pulse():
     result = figures(sweep(fail_above_hz=3.6e9))
-    # periods climb about 75 MHz each near 3.6 GHz
-    assert 3.5 < result["f_max_path_ghz"] < 3.6
+    # periods climb about 80 MHz each near 3.6 GHz, and a period's mean runs ahead of its pulse
+    assert 3.5 < result["f_max_path_ghz"] < 3.63
     assert result["f_max_ghz"] == result["f_max_path_ghz"]
     assert result["margin_pct"] == pytest.approx(100 * (result["f_max_ghz"] / 3.5 - 1))
 
@@ -189,17 +189,17 @@ def test_phase_copy_failure_sets_f_max():
     assert result["f_max_ghz"] == result["f_max_phase_ghz"]
 
 
-@pytest.mark.parametrize("path_hz, phase_hz", [(3.55e9, 3.75e9), (3.75e9, 3.55e9)])
+@pytest.mark.parametrize("path_hz, phase_hz", [(3.62e9, 3.78e9), (3.78e9, 3.62e9)])
 def test_f_max_is_the_lower_of_path_and_phase(path_hz, phase_hz):
     result = figures(sweep(fail_above_hz=path_hz, phase_fail_above_hz=phase_hz))
-    assert result["f_max_ghz"] < 3.58
+    assert result["f_max_ghz"] < 3.66
     assert result["f_max_ghz"] == min(result["f_max_path_ghz"], result["f_max_phase_ghz"])
-    assert max(result["f_max_path_ghz"], result["f_max_phase_ghz"]) > 3.65
+    assert max(result["f_max_path_ghz"], result["f_max_phase_ghz"]) > 3.7
 
 
 def test_later_failure_gives_higher_frequency():
-    low = figures(sweep(fail_above_hz=3.5e9))["f_max_ghz"]
-    high = figures(sweep(fail_above_hz=3.75e9))["f_max_ghz"]
+    low = figures(sweep(fail_above_hz=3.58e9))["f_max_ghz"]
+    high = figures(sweep(fail_above_hz=3.8e9))["f_max_ghz"]
     assert high > low + 0.15
 
 
@@ -278,13 +278,13 @@ def test_margin_sign():
 
 
 def test_margin_follows_the_oscillator():
-    # the same path, failing above 3.45 GHz, behind a 3.3 and a 3.45 GHz oscillator
-    slow = figures(sweep(f_osc_hz=3.3e9, fail_above_hz=3.45e9), f_osc_max_hz=3.3e9)
-    fast = figures(sweep(f_osc_hz=3.45e9, fail_above_hz=3.45e9), f_osc_max_hz=3.45e9)
+    # the same path, failing above 3.55 GHz, behind a 3.3 and a 3.45 GHz oscillator
+    slow = figures(sweep(f_osc_hz=3.3e9, fail_above_hz=3.55e9), f_osc_max_hz=3.3e9)
+    fast = figures(sweep(f_osc_hz=3.45e9, fail_above_hz=3.55e9), f_osc_max_hz=3.45e9)
     assert slow["f_osc_max_ghz"] == pytest.approx(3.3)
     assert slow["margin_pct"] == pytest.approx(100 * (slow["f_max_ghz"] / 3.3 - 1))
     assert fast["margin_pct"] == pytest.approx(100 * (fast["f_max_ghz"] / 3.45 - 1))
-    assert fast["margin_pct"] < 2 < slow["margin_pct"]
+    assert fast["margin_pct"] < 4 < slow["margin_pct"]
 
 
 def test_sweep_judged_against_a_higher_top_raises():
@@ -323,7 +323,7 @@ def test_dead_oscillator_raises():
 
 def test_short_oscillator_run_raises():
     with pytest.raises(ValueError):
-        speed.oscillator_frequency(oscillator(stop_s=8e-9))
+        speed.oscillator_frequency(oscillator(stop_s=7e-9))
 
 
 def test_stand_in_swing_must_match_the_oscillator():
