@@ -1,15 +1,20 @@
 # Clock selection: window timing
 
-The clock selection passes one ck high phase per divider period as selpulse, and the sampler uses only its falling edge. Every flip-flop in the gate is a TSPC stage on the rising edge of ckb, which is the falling edge of ck. div is retimed three times (q1, q2, q3, with static copies s1 and s2), windowb is the NAND of s2 and q3, and the enable register turns windowb into en, which is high for exactly one period and changes only while ck is low. selpulse is the NAND of ck and en followed by an inverter, so its fall is always the fall of ck through two stages.
+The clock selection runs at half rate. It passes one high phase of half per divider period as SELPULSE, and the sampler uses only its falling edge, which is half's fall through two stages. Every flip-flop is a TSPC stage on the rising edge of halfb, an inverter on half inside the selection, so the flip-flops change state while half is low and each window spans one whole high phase of half, a tank period. div is retimed three times (q1, q2, q3, with static copies s1 and s2), windowb is the NAND of s2 and q3, and the enable register turns windowb into en, which is high for exactly one half period and changes only while half is low. SELPULSE is the NAND of half and en followed by the output inverter.
 
 | Path | Budget | What limits it |
 |---|---|---|
-| ckb rise to en fall | half a period | one nfet stack, about 40 ps at typical |
-| ckb rise to en rise | a period, less a full-height pulse | b discharge and the output pfet |
-| ckb rise to windowb fall to a4 rise | one period, and a4 can only rise while ckb is low | the stacked pfets of the enable register's first stage |
-| ck fall to selpulse fall | fixed | NAND pull-up and output nfet, 100 to 107 ps at typical |
+| halfb rise to en fall | a tank period | one nfet stack |
+| halfb rise to en rise | a tank period, less the rise of a full-height pulse | b discharge and the output pfet |
+| halfb rise to windowb fall to a4 rise | two tank periods, and a4 can only rise while halfb is low | the stacked pfets of the enable register's first stage |
+| half fall to SELPULSE fall | fixed | NAND pull-up (16 um) lifting the output stage, 137 ps at ss, 125 C, 1.45 V |
+| half rise to SELPULSE at 98 % of VREG | a quarter tank period after its 50 % point | output pfet (36 um) into the sampler and 20 fF |
+
+The flip-flops keep the sizes they had when they ran on ckb at the full rate, so at half rate they have twice the time. The speed bench's phase copy, which meets every phase of div against half, is the check on the window (see the note on the speed bench). The note on SELPULSE settling gives the output stage's sizing.
 
 ## Earlier versions
+
+The versions below ran at the full rate, on ck and ckb, with selpulse one ck high phase. The first divider stage and the window ran out of time at ss (see the shared note on the clock path at the slow corner), which is why the selection moved to half rate.
 
 The first gate retimed div in two TSPC flip-flops and formed selpulse in one three-input NOR of n1, n2 and ckb. At typical, -40 C, 1.45 V and 3.45 GHz the window (flip-flop clock-to-output plus a NOR with a two-high pfet stack) took about 250 ps against a 145 ps half period, and selpulse peaked at 0.3 V to 0.9 V. A NAND and inverter in place of the three-input NOR gave full pulses, but one stage late and sometimes two per divider period, for the same reason.
 
