@@ -44,7 +44,7 @@ XCDUM sn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about the converter's input lo
 
 * converter pfet bias
 XPR vbp vbp vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ mirror unit
-XRR vbp vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ about half the tank buffer's mirror current
+XRR vbp vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ about 40 uA, enough for half to swing 1.3 V at ss -40 C and 3.66 GHz
 Cwvbp vbp vss 1f $ wire
 
 * converter input stage, split gate as in the tank buffer
@@ -61,8 +61,8 @@ Cwai ai vss 1f $ wire
 * converter second stage, its nfet gate on ai
 XCFI gfi ai sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, five times the pfet gate
 XRFI gfi vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ mirror bias
-XNFI fi ai vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ twice the input stage
-XPFI fi gfi vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)} $ twice the input stage
+XNFI fi ai vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad={2.5*0.29} as={2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)} $ 2.5 times the input stage
+XPFI fi gfi vreg vreg sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad={7.5*0.29} as={7.5*0.29} pd={2*(7.5+0.29)} ps={2*(7.5+0.29)} $ 2.5 times the input stage
 Cwgfi gfi vss 1f $ wire
 Cwfi fi vss 1f $ wire
 

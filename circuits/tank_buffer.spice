@@ -60,7 +60,7 @@ Cwfp fP vss 1.5f $ wire
 * ckb from p, output stage
 XCCP gcP fP sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as the ck side
 XRCP gcP ckb vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ as the ck side
-XPOP ckb gcP vreg vreg sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad={11*0.29} as={11*0.29} pd={2*(11+0.29)} ps={2*(11+0.29)} $ csl flip-flop clocks and wire, about 33 fF
-XNOP ckb gcP vss vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.15 ad={2.75*0.29} as={2.75*0.29} pd={2*(2.75+0.29)} ps={2*(2.75+0.29)} $ a quarter of the pfet, even edges
+XPOP ckb gcP vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ the divider's clock pair and 20 fF of wire, lighter than ck
+XNOP ckb gcP vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ a quarter of the pfet, even edges
 Cwgcp gcP vss 1f $ wire
 .ends tank_buffer
