@@ -266,7 +266,8 @@ def oscillator_deck(corner, name, band, trim, offset, clock=False, pulses=(), st
                   " v(xsel.bota)=0 v(xsel.botb)=0 v(xsel.boota)={vreg} v(xsel.bootb)={vreg}"
                   " v(xcal.bota)=0 v(xcal.botb)=0 v(xcal.boota)={vreg} v(xcal.bootb)={vreg}"]
         lines += [f"Cwire_{net} {net} 0 {femto}f" for net, femto in TOP_WIRES_FF.items() if net not in ("vcm", "nbias")]
-        saved = ["v(tp)", "v(tn)", "v(ck)", "v(div)", "v(selpulse)", "v(refclk)", "v(vcm)"]
+        saved = ["v(tp)", "v(tn)", "v(ck)", "v(ckb)", "v(half)", "v(xclock.xdiv.sp)", "v(xclock.xdiv.sn)", "v(div)",
+                 "v(selpulse)", "v(refclk)", "v(vcm)"]
     else:
         lines += [
             "xcoil tp tn vreg 0 coil",
@@ -495,18 +496,23 @@ def fit_clock_delays(corner, name):
     wave = read_wrdata(corner.folder / f"{name}.txt")
     t = wave["time"]
     half = corner.vreg / 2
-    # selpulse's fall after the tank crossing that selected it, through the falling ck edge before it
-    ck_falls = crossings(t, wave["v(ck)"], half, "fall")
+    # selpulse's fall after the tank crossing that selected it. The path is longer than a tank period, so it is
+    # followed back one stage at a time: half's fall, the divide-by-2's slave output, the ck - ckb crossing, the tank.
     tank_falls = tank_crossings(wave, "fall")
+    clock_falls = crossings(t, wave["v(ck)"] - wave["v(ckb)"], 0.0, "fall")
+    slave_rises = crossings(t, wave["v(xclock.xdiv.sp)"] - wave["v(xclock.xdiv.sn)"], 0.0, "rise")
+    half_falls = crossings(t, wave["v(half)"], half, "fall")
     select = crossings(t, wave["v(selpulse)"], half, "fall")
     delays = []
     for fall in select:
-        ck = ck_falls[(ck_falls < fall) & (ck_falls > fall - 150e-12)][-1:]
-        if not len(ck):
-            continue
-        crossing = tank_falls[tank_falls > ck[0] - 250e-12][:1]
-        if len(crossing):
-            delays.append(fall - crossing[0])
+        edge = fall
+        for edges in (half_falls, slave_rises, clock_falls, tank_falls):
+            earlier = edges[edges < edge]
+            if not len(earlier):
+                break
+            edge = earlier[-1]
+        else:
+            delays.append(fall - edge)
     if not delays:
         raise ValueError(f"{name}: no selpulse fall with its selecting ck edge")
     divider = crossings(t, wave["v(div)"], half, "rise")

@@ -54,8 +54,10 @@ CLOCK_STOP_S = 8e-9
 CLOCK_SKIP_S = 4e-9
 CLOCK_MAX_STEP_S = 6e-12
 # The clock selection's div input comes from a source every 16 oscillator cycles, so that a short run
-# holds a window after the oscillator has settled. The divider still runs on ck as its load.
-DIV_START_S = 1.5e-9
+# holds a window after the oscillator has settled. The divider still runs on ck as its load. The
+# half-rate selection passes its pulse about eight tank cycles after div rises, so div first rises
+# 3 ns in and SELPULSE falls between CLOCK_SKIP_S and the end of the run.
+DIV_START_S = 3e-9
 DIV_PERIOD_S = 5e-9
 # refclk's rising edges into the DTC and injector of each copy, a reference period apart as in the loop
 TRIGGER_S = (2.5e-9, 12.5e-9)

@@ -306,3 +306,47 @@ def test_parameter_file_round_trip_and_refusals(tmp_path):
     garbled.write_text("share_ratio 0.37\nfilter_tau_s\n")
     with pytest.raises(ValueError):
         read_parameters(garbled)
+
+
+def clock_run(path, ck_delay_s=150e-12, latch_s=50e-12, convert_s=230e-12, gate_s=110e-12, vreg=1.5):
+    """A clock group's run with one SELPULSE fall, its path longer than a tank period."""
+    step, f = 1e-12, 3.2e9
+    t = np.arange(0, 14e-9, step)
+    shift = lambda wave, delay: np.concatenate([np.full(int(round(delay / step)), wave[0]), wave[:len(wave) - int(round(delay / step))]])
+    tank = np.sin(2 * np.pi * f * t)
+    ck = shift(np.where(tank > 0, vreg, 0.0), ck_delay_s)
+    falls = np.cumsum(np.diff(ck, prepend=ck[0]) < 0)
+    slave = shift(np.where(falls % 2 == 1, 0.3, -0.3), latch_s)
+    half = shift(np.where(slave < 0, vreg, 0.0), convert_s)
+    half_falls = t[1:][(half[1:] < vreg / 2) & (half[:-1] >= vreg / 2)]
+    chosen = half_falls[half_falls > 8e-9][0]
+    selpulse = np.where((t > chosen - 300e-12 + gate_s) & (t < chosen + gate_s), vreg, 0.0)
+    div = np.where((t > 3e-9) & (t < 8e-9), vreg, 0.0)
+    columns = {"time": t, "v(tp)": vreg + 0.2 * tank, "v(tn)": vreg - 0.2 * tank, "v(ck)": ck, "v(ckb)": vreg - ck,
+               "v(half)": half, "v(xclock.xdiv.sp)": 1.3 + slave / 2, "v(xclock.xdiv.sn)": 1.3 - slave / 2,
+               "v(div)": div, "v(selpulse)": selpulse, "v(refclk)": np.zeros_like(t), "v(vcm)": np.full_like(t, 0.7)}
+    np.savetxt(path / "clock.txt", np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
+
+
+class FakeCorner:
+    def __init__(self, folder, vreg=1.5):
+        self.folder = folder
+        self.vreg = vreg
+
+
+def test_clock_delay_follows_the_path_back_over_a_period(tmp_path):
+    from model.characterise import fit_clock_delays
+    clock_run(tmp_path)
+    # tank fall to ck 150 ps, latch 50 ps, converter 230 ps, gate 110 ps: 540 ps, more than the 312.5 ps period
+    assert fit_clock_delays(FakeCorner(tmp_path), "clock")["select_delay_s"] == pytest.approx(540e-12, abs=3e-12)
+    clock_run(tmp_path, convert_s=330e-12)
+    assert fit_clock_delays(FakeCorner(tmp_path), "clock")["select_delay_s"] == pytest.approx(640e-12, abs=3e-12)
+
+
+def test_clock_delay_needs_the_latch_output(tmp_path):
+    from model.characterise import fit_clock_delays
+    clock_run(tmp_path)
+    text = (tmp_path / "clock.txt").read_text().replace("v(xclock.xdiv.sp)", "v(other)", 1)
+    (tmp_path / "clock.txt").write_text(text)
+    with pytest.raises(KeyError):
+        fit_clock_delays(FakeCorner(tmp_path), "clock")
