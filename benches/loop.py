@@ -105,7 +105,7 @@ def prerun(corner, presets, reference_hz, name, dtc_codes=None):
         f"Rref ref_src ref_in {SOURCE_OHMS}",
         "xbias vcm nbias pbias vreg 0 bias",
         "xsampling ref_in ref_s refclk selpulse calpulse ph share_pll vctrl share_cal vct_cal vcm vreg 0 mimvane_sampling",
-        "xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg 0"
+        "xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg vreg 0"
         " mimvane_clock",
         "xcsl ck ckb div refclk selpulse ph clkh vreg 0 csl",
         "xdtc refclk refd dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 nbias vreg 0 dtc",

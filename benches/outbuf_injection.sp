@@ -9,8 +9,11 @@ Mimvane output buffer under injection: CLK_OUT edges against ck edges per refere
 Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
 
+* output buffer's own supply, metered apart from the group
+Vreg_out vreg_out 0 {vreg}
+
 * clock group as wired in the IP
-Xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg 0
+Xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg vreg_out 0
 + mimvane_clock
 Cload clk_out 0 200f
 
@@ -137,9 +140,8 @@ alter @vtrig4[pulse] = [ 0 $vrs $edge4 30p 30p 2n 1u ]
 alter @vtrig5[pulse] = [ 0 $vrs $edge5 30p 30p 2n 1u ]
 let stop = $firsts + 4.5*$repeats + $delays + 0.6n
 set stops = "$&stop"
-save v(ck) v(clk_out) v(tp) v(tn) v(xinj.g) v(refd)
-+ v(xclock.xout.g1) v(xclock.xout.s1) v(xclock.xout.s2) v(xclock.xout.s3) v(xclock.xout.s4)
-+ v(xclock.xout.s5) v(xclock.xout.s6)
+save v(ck) v(clk_out) v(tp) v(tn) v(xinj.g) v(refd) i(vreg_out)
++ v(xclock.xout.s1) v(xclock.xout.s2) v(xclock.xout.s3) v(xclock.xout.s4)
 tran 1p $stops 0 2p
 let vr = vreg_level
 let half = 0.5*vr
@@ -191,9 +193,14 @@ while k < pulses
  let k = k + 1
 end
 echo "edges_lost = $&lost"
+
+* output buffer's supply current over the pulses
+let from = $firsts
+meas tran i_out avg i(vreg_out) from=$&from to=$stops
+let outbuf_ma = -1e3*i_out
+echo "outbuf_current_ma = $&outbuf_ma"
 wrdata outbuf_injection.dat v(ck) v(clk_out) v(tp) v(tn) v(xinj.g)
-+ v(xclock.xout.g1) v(xclock.xout.s1) v(xclock.xout.s2) v(xclock.xout.s3) v(xclock.xout.s4)
-+ v(xclock.xout.s5) v(xclock.xout.s6)
++ v(xclock.xout.s1) v(xclock.xout.s2) v(xclock.xout.s3) v(xclock.xout.s4)
 .endc
 
 .end

@@ -5,8 +5,11 @@ Mimvane forwarded clock: oscillator, tank buffer and output buffer into 200 fF
 Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
 
+* output buffer's own supply, metered apart from the group
+Vreg_out vreg_out 0 {vreg}
+
 * clock group as wired in the IP
-Xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg 0
+Xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg vreg_out 0
 + mimvane_clock
 Cload clk_out 0 200f
 
@@ -66,14 +69,7 @@ set wr_vecnames
 option numdgt=8
 let target = 3.2e9
 
-* The output buffer shares vreg with the rest of the group, so its current is taken as the sum
-* of its pfet drain currents (within 0.1% of its supply current when run alone). The device
-* names hold for the schematic only.
-save v(clk_out) v(ck) v(tp) v(tn) v(vreg) v(band0) v(band1) v(band2) v(band3)
-+ @m.xclock.xout.xp1.msky130_fd_pr__pfet_01v8[id] @m.xclock.xout.xp2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xclock.xout.xp3.msky130_fd_pr__pfet_01v8[id] @m.xclock.xout.xp4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xclock.xout.xp5.msky130_fd_pr__pfet_01v8[id] @m.xclock.xout.xp6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xclock.xout.xp7.msky130_fd_pr__pfet_01v8[id]
+save v(clk_out) v(ck) v(tp) v(tn) v(vreg) v(band0) v(band1) v(band2) v(band3) i(vreg_out)
 
 * band search
 * Bisection for the lowest band at or above the target, with -1 and 16 standing for the ends
@@ -145,13 +141,10 @@ alter vband2 dc = $&level
 let bit = floor(band / 8) % 2
 let level = bit * logic_level
 alter vband3 dc = $&level
-* 20 ns, because the self-biased nodes of the tank buffer and the output buffer take about 12 ns
+* 20 ns, because the self-biased nodes of the tank buffer take about 12 ns
 * to settle at slow. meas/output.py reads the last 8 ns.
 tran 1p 20n 0 2p
-let i_outbuf = @m.xclock.xout.xp1.msky130_fd_pr__pfet_01v8[id] + @m.xclock.xout.xp2.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xclock.xout.xp3.msky130_fd_pr__pfet_01v8[id] + @m.xclock.xout.xp4.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xclock.xout.xp5.msky130_fd_pr__pfet_01v8[id] + @m.xclock.xout.xp6.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xclock.xout.xp7.msky130_fd_pr__pfet_01v8[id]
+let i_outbuf = -i(vreg_out)
 wrdata output.dat v(clk_out) v(ck) v(tp) v(tn) v(vreg) i_outbuf v(band0) v(band1) v(band2) v(band3)
 .endc
 

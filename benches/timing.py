@@ -91,7 +91,7 @@ def chain_deck(corner, bands, gate):
         "Cshare_cal share_cal 0 0.3p",
         "Rvctrl vcm vctrl 10k",
         "Cvctrl vctrl 0 0.3p",
-        "xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg 0"
+        "xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg vreg 0"
         " mimvane_clock",
         "Cclk_out clk_out 0 200f",
         "Cdiv div 0 5f",

@@ -7,7 +7,7 @@
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 cmptrim0 cmptrim1 cmptrim2 cmptrim3 inj_en sw tie cmp clkh vreg vss
 xbias vcm nbias pbias vreg vss bias
 xsampling ref_in ref_s refclk selpulse calpulse ph share_pll vctrl share_cal vct_cal vcm vreg vss mimvane_sampling
-xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg vss
+xclock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out vcm nbias vreg vreg vss
 + mimvane_clock
 xcsl ck ckb div refclk selpulse ph clkh vreg vss csl
 xdtc refclk refd dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 nbias vreg vss dtc
@@ -42,13 +42,15 @@ Cwvct_cal vct_cal vss 10f
 .ends mimvane_sampling
 
 * oscillator, tank buffer, divider and output buffer
+* The output buffer has its own supply pin, vreg_out, so that a bench can feed and meter it apart
+* from the rest of the group. The top level ties it to vreg.
 .subckt mimvane_clock vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 tp tn ck ckb div clk_out
-+ vcm nbias vreg vss
++ vcm nbias vreg vreg_out vss
 xcoil tp tn vreg vss coil
 xvco tp tn vctrl band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vcm nbias vreg vss vco
 xtank tp tn ck ckb vreg vss tank_buffer
 xdiv ck div vreg vss div32
-xout ck clk_out vreg vss outbuf
+xout ck clk_out vreg_out vss outbuf
 Cwck ck vss 30f
 Cwckb ckb vss 20f
 Cwdiv div vss 10f

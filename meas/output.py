@@ -58,8 +58,12 @@ def figures(data, settle_s=SETTLE_S):
         cycle = (t >= start) & (t <= stop)
         swings.append(np.ptp(clock[cycle]))
 
+    # i_outbuf is the current drawn from the buffer's own supply, so it must come out positive.
+    # A zero or negative mean means the source's sign or the bench's wiring is wrong.
     window = (t >= rises[0]) & (t <= rises[-1])
     current = float(np.trapezoid(data["i_outbuf"][window], t[window]) / np.ptp(t[window]))
+    if not current > 0:
+        raise ValueError(f"output buffer current is {current} A, a supply current must be positive")
 
     return {
         "duty_pct": 100 * duty,

@@ -245,7 +245,7 @@ def oscillator_deck(corner, name, band, trim, offset, clock=False, pulses=(), st
     if clock:
         period = 1 / REFERENCE_HZ
         lines += [
-            f"xclock vctrl {bits} tp tn ck ckb div clk_out vcm nbias vreg 0 mimvane_clock",
+            f"xclock vctrl {bits} tp tn ck ckb div clk_out vcm nbias vreg vreg 0 mimvane_clock",
             "Cload clk_out 0 200f",
             "xcsl ck ckb div refclk selpulse ph clkh vreg 0 csl",
             f"Vrefclk refclk_drv 0 pulse(0 {{vreg}} {period / 4:.9e} 40p 40p {period / 2 - 40e-12:.9e} {period:.9e})",

@@ -182,7 +182,7 @@ def clock_deck(corner, folder, band):
             f"xbias{s} vcm{s} nbias{s} pbias{s} vreg{s} 0 bias",
             f"Rvctrl{s} vctrl_drv vctrl{s} 10k",
             f"xclock{s} vctrl{s} band0{s} band1{s} band2{s} band3{s} trim0{s} trim1{s} trim2{s} trim3{s} trim4{s}"
-            f" tp{s} tn{s} ck{s} ckb{s} div{s} clk_out{s} vcm{s} nbias{s} vreg{s} 0 mimvane_clock",
+            f" tp{s} tn{s} ck{s} ckb{s} div{s} clk_out{s} vcm{s} nbias{s} vreg{s} vreg{s} 0 mimvane_clock",
             f"xcsl{s} ck{s} ckb{s} divsrc{s} refclk{s} selpulse{s} ph{s} clkh{s} vreg{s} 0 csl",
             f"Vdiv{s} divsrc{s}_drv 0 pulse(0 {{vreg + {step}}} {DIV_START_S:.3e} 30p 30p"
             f" {DIV_PERIOD_S / 2:.3e} {DIV_PERIOD_S:.3e})",

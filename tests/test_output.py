@@ -64,6 +64,26 @@ def test_smallest_cycle_swing_wins_in_either_place(weak_at):
     assert output.figures(data)["swing_pct"] == pytest.approx(80.0, abs=0.1)
 
 
+def test_current_is_the_mean_over_whole_cycles():
+    data = run(current=0.0)
+    t = data["time"]
+    # 3 mA in the first 100 ps of every cycle, 0 otherwise: 0.96 mA on average
+    data["i_outbuf"] = np.where(np.mod(t, PERIOD) < 100e-12, 3e-3, 0.0)
+    assert output.figures(data)["current_ma"] == pytest.approx(0.96, rel=0.01)
+
+
+def test_current_ignores_the_settling_part():
+    data = run(current=1.2e-3)
+    data["i_outbuf"][data["time"] < 11e-9] = 5e-3
+    assert output.figures(data)["current_ma"] == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("current", [-1.2e-3, 0.0])
+def test_supply_current_with_wrong_sign_raises(current):
+    with pytest.raises(ValueError):
+        output.figures(run(current=current))
+
+
 def test_missing_vector_raises():
     data = run()
     del data["i_outbuf"]
