@@ -1,17 +1,20 @@
 # Output buffer: current above its budget
 
-The output buffer draws 2.42 mA at typical, twice its 1.2 mA budget (output bench, typical, schematic). At slow it draws 2.19 mA and at fast 2.65 mA. Before the injection fix (see the note "Output buffer: pulses lost after an injection pulse") it drew 2.38, 2.18 and 2.55 mA. The wider nfets and lower feedback resistors of that fix cost about 0.13 mA at slow, and most of it was won back by taking the output stage from 56/18 to 50/16 um. The bench takes the current as the sum of the buffer's pfet drain currents, because the buffer shares vreg with the rest of the clock group. On the old four-stage chain run alone, that sum was within 0.1% of the supply current.
+The output buffer in the netlist, with four self-biased stages, draws 2.42 mA at typical against its 1.5 mA budget (output bench, typical, schematic). The bench now feeds the buffer from a supply source of its own, which gives the same figure as the sum of its pfet drain currents did. The best buffer without static current, a plain five-stage chain, drew 1.87 mA at typical, 1.69 mA at slow and 1.98 mA at fast, but lost CLK_OUT edges under injection at slow (see the note "Output buffer: plain chain loses edges under injection").
 
-The 200 fF load alone takes 0.96 mA at full swing at 3.2 GHz and 1.5 V, which leaves 0.24 mA (about 50 fF switched) for the whole chain. The last stage needs a 50 to 56 um pfet to swing 200 fF through 90% of VREG at slow, and its gates are about 110 fF by themselves. Because a stage at slow must stay near fanout 1.7 to finish its swing (see the note "Output buffer at the slow corner"), the chain in front of it adds about as much again.
+## Where the current goes
 
-The four-stage chain that met the budget more nearly (1.41 mA, typical, output buffer testbench with an ideal 40 ps input) did not meet the rows once it was driven by the real tank buffer. In the first form of the output bench it gave 57.1% duty cycle and 75.4% swing at typical and did not toggle at slow. Smaller chains (0.93 to 1.25 mA) had already failed at typical in the output buffer testbench.
+At typical, 1 fF switched rail to rail at 3.19 GHz costs 4.8 uA. The 200 fF load alone takes 0.96 mA, which leaves 0.54 mA, about 110 fF, for the chain's gates, its drains and its crossbar current. The output stage needs a pfet of about 46 um to swing the pad through 90% of VREG at slow (see the note on the plain chain), and its gates and drains come to roughly 100 fF by themselves. The predriver in front of it must drive those gates at a fanout of 2.4 or less to keep its node on the rails at slow, and that costs about another 0.3 mA.
+
+Metered stage by stage on a five-stage chain with a 36 um output stage at typical (development run with the ck recorded by the output bench, schematic), the output stage drew 0.99 mA, the predriver 0.30 mA and the three small stages 0.22 mA together. Even that chain, which failed at slow, was at 1.53 mA.
 
 ## Attempts to lower the current
 
 | Attempt | Typical current (mA) | Result at slow | Run |
 |---|---|---|---|
-| Last two stages 26/7.8 and 48/15.5 um, stage 5 15/3.75 um | 2.16 | swing 92.7%, duty cycle 50.1% | development runs with the ck recorded by the output bench, schematic |
-| Last stage 48/15.5 um | 2.23 | swing 94.9%, duty cycle 50.5% | development runs with the ck recorded by the output bench, schematic |
-| Couplings three times the gate in place of five | 2.34 | swing 90.9%, duty cycle 50.1% | output bench, typical and slow, schematic |
+| Four-stage chain at fanout 3, 36 um output | 1.46 | stopped after a few cycles | development runs with the recorded ck, schematic |
+| Output stage alone with 36 um pfet and ideal 70 ps gate edges | | 92.5% swing, the best any predriver can give it | development run, slow, schematic |
+| Duty-cycle loop on a starved first stage, 36 to 40 um output (see the note "Output buffer: passive duty-cycle loop") | 1.66 | loop oscillated or settled at 44% duty, swing 65 to 80% | development runs with the recorded ck, schematic |
+| Plain five-stage chain, 46 um output | 1.87 | duty cycle 49.6%, swing 91.7%, but lost edges under injection | output bench and injection deck, schematic |
 
-All three meet both rows at slow in these runs, but with less swing to spare than the design in the netlist (98.7% in the same development runs, 96.1% in the output bench), and none comes near 1.2 mA. We see no way to the budget on a 200 fF load at this swing, so the budget has to grow or the load has to shrink.
+We see no way to 1.5 mA with a CMOS chain on a 200 fF load at this swing at slow. Even without static current the buffer needs about 1.9 mA, and the one that keeps its edges under injection needs 2.42 mA. Either the budget has to grow or the load has to shrink.
