@@ -31,6 +31,13 @@ Cwire_vctrl vctrl 0 20f
 * has no effect on the DC operating point.
 Cstill vctrl 0 1a
 
+* Holds VCTRL at its source through 1 kohm until 1 ns and lets go by 1.4 ns, before the frequency
+* is taken. The swing's start pushes charge onto VCTRL through the varactor wells, and the filter's
+* 30 kohm lets it go so slowly that VCTRL still read 18 mV above the hold range's top after 15 ns
+* at fast, and 27 mV in the short runs without the clamp. 1 kohm is twelve times the filter
+* capacitor's impedance at the 6.4 GHz ripple, which it leaves in place.
+Bsettle vctrl vctrl_source I = (v(vctrl) - v(vctrl_source)) * 1m * max(0, min(1, (1.4n - time) / 0.4n))
+
 * static codes, trim at 16
 Vband0 band0_source 0 0
 Vband1 band1_source 0 0
@@ -51,9 +58,11 @@ Rtrim2 trim2_source trim2 1k
 Rtrim3 trim3_source trim3 1k
 Rtrim4 trim4_source trim4 1k
 
-* start-up kick: 2 mA for 150 ps across the tank. An .ic on the tank nodes would
-* hold the coil at a large DC current and ring it far past its swing.
-Ikick n p pulse(0 2m 20p 20p 20p 150p 1)
+* Start-up kick across the tank, 150 ps long. An .ic on the tank nodes would hold the coil at a
+* large DC current and ring it far past its swing. The control block scales the kick after every
+* run by the ratio of the run's final swing to its first, so that the next run starts within a few
+* percent of its own swing and settles in 1.5 ns rather than 6 ns.
+Ikick n p pulse(0 8m 20p 20p 20p 150p 1)
 
 * Band and trim bits come from the logic, which runs from the 1.8 V pin.
 .csparam logic_level={vdd}
@@ -63,6 +72,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+option klu
+
+* Runs of 4.2 ns in 6 ps steps (about 50 a cycle). meas/osc.py takes six cycles after 1.5 ns.
+* The two ends of the hold range differ by some 8 % in swing, so each keeps its own kick.
+let kick_low = 8m
+let kick_high = 8m
 
 * 16 bands at both ends of the hold range
 foreach b3 0 1
@@ -77,12 +92,24 @@ foreach b3 0 1
     alter vband2 dc = $&level
     let level = $b3 * logic_level
     alter vband3 dc = $&level
-    foreach offset -0.32 0.32
-     alter vctrl dc = $offset
-     tran 5p 15n 0 5p
-     wrdata osc_b{$b3}{$b2}{$b1}{$b0}_v{$offset}.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-     destroy all
-    end
+    alter vctrl dc = -0.32
+    alter @ikick[pulse] = [ 0 $&kick_low 20p 20p 20p 150p 1 ]
+    tran 6p 4.2n 0 6p
+    wrdata osc_b{$b3}{$b2}{$b1}{$b0}_v-0.32.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+    let tank = v(p) - v(n)
+    let first = tank * (time ge 0.25n) * (time le 0.65n)
+    let last = tank * (time ge 3.8n)
+    let kick_low = kick_low * (vecmax(last) - vecmin(last)) / (vecmax(first) - vecmin(first))
+    destroy all
+    alter vctrl dc = 0.32
+    alter @ikick[pulse] = [ 0 $&kick_high 20p 20p 20p 150p 1 ]
+    tran 6p 4.2n 0 6p
+    wrdata osc_b{$b3}{$b2}{$b1}{$b0}_v0.32.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+    let tank = v(p) - v(n)
+    let first = tank * (time ge 0.25n) * (time le 0.65n)
+    let last = tank * (time ge 3.8n)
+    let kick_high = kick_high * (vecmax(last) - vecmin(last)) / (vecmax(first) - vecmin(first))
+    destroy all
    end
   end
  end
@@ -94,18 +121,29 @@ alter vband3 dc = $&level
 alter vband2 dc = 0
 alter vband1 dc = 0
 alter vband0 dc = 0
+let kick = (kick_low + kick_high) / 2
 foreach offset -0.16 -0.05 0 0.05 0.16
  alter vctrl dc = $offset
- tran 5p 15n 0 5p
+ alter @ikick[pulse] = [ 0 $&kick 20p 20p 20p 150p 1 ]
+ tran 6p 4.2n 0 6p
  wrdata osc_b1000_v{$offset}.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+ let tank = v(p) - v(n)
+ let first = tank * (time ge 0.25n) * (time le 0.65n)
+ let last = tank * (time ge 3.8n)
+ let kick = kick * (vecmax(last) - vecmin(last)) / (vecmax(first) - vecmin(first))
  destroy all
 end
 
 * band 8 at vcm again, VCTRL held still, for the frequency shift the ripple causes
 alter vctrl dc = 0
 alter cstill = 100p
-tran 5p 15n 0 5p
+alter @ikick[pulse] = [ 0 $&kick 20p 20p 20p 150p 1 ]
+tran 6p 4.2n 0 6p
 wrdata still_b1000_v0.dat v(p) v(n) v(vreg) i(vreg) v(vctrl) v(vcm) v(band0) v(band1) v(band2) v(band3) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+let tank = v(p) - v(n)
+let first = tank * (time ge 0.25n) * (time le 0.65n)
+let last = tank * (time ge 3.8n)
+let kick = kick * (vecmax(last) - vecmin(last)) / (vecmax(first) - vecmin(first))
 destroy all
 .endc
 

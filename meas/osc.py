@@ -9,8 +9,8 @@ import numpy as np
 
 from meas.edges import crossings, read_wrdata
 
-SETTLE_S = 6.5e-9
-MIN_CYCLES = 20
+SETTLE_S = 1.5e-9
+MIN_CYCLES = 6
 HOLD_V = 0.32
 HOLD_TOLERANCE_V = 0.02
 GAIN_SPAN_V = 0.06

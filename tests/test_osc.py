@@ -64,7 +64,7 @@ def test_bit_between_rails_raises():
 
 def test_too_few_cycles_raises():
     with pytest.raises(ValueError):
-        osc.point(run(stop=10e-9))
+        osc.point(run(stop=3e-9))
 
 
 def test_missing_vector_raises():

@@ -16,7 +16,10 @@ difference.
 | slow | 27.1 | 0.15 | +1.99 | 25.5 |
 | fast | 86.9 | 0.44 | +3.91 | 40.5 |
 
-All figures are from the osc testbench on the schematic, band 8, trim 16, VCTRL at vcm.
+All figures are from the osc testbench on the schematic, band 8, trim 16, VCTRL at vcm, in its
+15 ns runs. Its 4.2 ns runs read a shift of 4.05, 1.73 and 3.18 MHz, because they hold VCTRL at
+its source for the first nanosecond and so leave out the start-up part of its offset (note on
+the oscillator start-up in the osc testbench).
 
 A capacitor on VCTRL was tried in a development copy of the same run at typical. With 0.3 pF
 more the ripple fell to 32 mV and the shift to 2.2 MHz, and with 1 pF more to 18 mV and 0.8 MHz.

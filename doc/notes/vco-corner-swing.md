@@ -11,6 +11,10 @@ and bias on the tank:
 | slow | 0.65 V | 0.51 V | 1.83 V |
 | fast | 1.00 V | 0.90 V | 2.15 V |
 
+These are from the osc testbench's 15 ns runs. At slow the smallest swing came from band 0 at
+vcm - 0.32 V, whose swing was still growing at 13 ns, and the 4.2 ns runs, which start near the
+final swing, read 0.55 V there.
+
 The tank loss is not the coil alone. At slow (ss, 125 C, vreg 1.45 V) the coarse switches
 have less gate drive, which is why band 0 is the weakest there, while at fast the frequency
 is 6% higher and the coil's parallel resistance grows with its square.

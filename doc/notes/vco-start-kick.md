@@ -1,4 +1,4 @@
-# Oscillator start-up from an .ic on the tank
+# Oscillator start-up in the osc testbench
 
 The first osc testbench started the tank with `.ic v(p)=vreg+0.35 v(n)=vreg-0.35`. The
 operating point then holds p and n apart across the coil, whose DC resistance is 4 ohm, so
@@ -6,6 +6,51 @@ about 175 mA flows in the coil at time zero. When the nodes are released that cu
 the tank to a 3 V swing, and at band 0 the transient stopped with "timestep too small" at
 5 ps (development run at typical, band 0, vctrl = vcm - 0.32 V).
 
-The testbench now kicks the tank with a 2 mA, 150 ps current pulse across p and n instead.
-The swing reaches its final value by about 6 ns in every band, and the frequency is taken
-from the cycles after 6.5 ns.
+The testbench then kicked the tank with a 2 mA, 150 ps current pulse across p and n. That
+starts the swing at about a quarter of its final value, and the swing settles with a time
+constant of about 1.2 ns, so the frequency was taken from the cycles after 6.5 ns of 15 ns
+runs in 5 ps steps. At slow the weakest run (band 0, vcm - 0.32 V) was still growing at 13 ns.
+
+## Short runs
+
+The bench's 38 runs cost 419, 438 and 494 CPU s at typical, slow and fast in those 15 ns
+runs. They now take 4.2 ns each, in 6 ps steps (about 50 a cycle, as for every frequency
+run on the project), and the frequency is taken from six cycles after 1.5 ns. Three things
+make that possible:
+
+- The kick starts at 8 mA and is scaled after every run by the ratio of that run's final
+  swing to its first, with one kick for each end of the hold range, whose swings differ by
+  about 8 %. Each run then starts within a few percent of its own swing. One fixed kick was
+  25 % off at fast (swing 0.90 to 1.08 V) and 15 % at slow (0.51 to 0.65 V).
+- The swing's start pushes charge onto VCTRL through the varactor wells, and the filter's
+  30 kohm lets it go over tens of ns. The short runs read VCTRL 27 mV above the hold range's
+  top at fast, past the 20 mV that meas/osc.py allows, and the 15 ns runs had read 18 mV.
+  A bench source holds VCTRL at its own source through 1 kohm until 1 ns and lets go by
+  1.4 ns. VCTRL now reads within 6 mV of both ends at fast.
+- `option klu` saves about 11 % of each run.
+
+## Figures before and after
+
+osc bench through `signoff sim` at each corner, schematic. Before is the 15 ns bench of
+commit 3a7262a, after is this one.
+
+| Figure | typical before | after | slow before | after | fast before | after |
+|---|---|---|---|---|---|---|
+| f_low_ghz | 2.91870 | 2.91726 | 2.76130 | 2.76115 | 3.09306 | 3.09160 |
+| f_high_ghz | 3.48603 | 3.48378 | 3.31774 | 3.31618 | 3.66160 | 3.65851 |
+| overlap_mhz | 17.505 | 17.473 | 8.676 | 8.567 | 22.123 | 21.826 |
+| kvco_mhz_v | 97.51 | 97.92 | 77.85 | 78.33 | 96.35 | 98.12 |
+| amplitude_v (band 8 at vcm) | 0.803 | 0.802 | 0.647 | 0.645 | 1.000 | 1.000 |
+| amplitude_min_v | 0.740 | 0.744 | 0.511 | 0.550 | 0.899 | 0.905 |
+| node_max_v | 1.9552 | 1.9559 | 1.8323 | 1.8321 | 2.1511 | 2.1491 |
+| ripple_shift_mhz | 4.52 | 4.05 | 1.99 | 1.73 | 3.91 | 3.18 |
+| CPU s (user and system) | 419 | 104 | 438 | 95 | 494 | 123 |
+
+Most of the frequencies' change is the trapezoidal rule's own error, which reads an LC
+oscillator low by about (2 pi / steps a cycle)^2 / 12 of its frequency. Going from 5 to 6 ps
+steps lowers every frequency by 1.0 MHz in band 0 to 1.6 MHz in band 15 (development runs at
+typical), and the overlap, a difference of neighbouring bands, by under 0.1 MHz. The rest is
+VCTRL sitting nearer the hold range's ends (the top of band 15 at fast 1.5 MHz lower). The
+ripple shift is taken against a run whose VCTRL is held still, and the clamp removes the
+start-up part of the moving run's VCTRL offset, so it is lower at every corner. At slow the
+smallest swing was read from a run still growing, which the new start avoids.
