@@ -88,11 +88,9 @@ LABELS = {
 }
 
 
-def control(lines, klu=False):
-    # A tight truncation error places the edges within a fraction of a ps at long steps between them. KLU breaks
-    # .noise, so only the transient decks take it.
-    return [".control", "set num_threads=1", "option method=trap", "option trtol=1", *(["option klu"] if klu else []),
-            *lines, ".endc", ".end"]
+def control(lines):
+    # A tight truncation error places the edges within a fraction of a ps at long steps between them
+    return [".control", "set num_threads=1", "option method=trap", "option trtol=1", *lines, ".endc", ".end"]
 
 
 def edge_deck(corner, folder):
@@ -122,7 +120,7 @@ def edge_deck(corner, folder):
     saved = ["v(ref_src)", "v(refclk)", "v(xrefbuf.s1)", "v(xrefbuf.trip)", "v(xdtc.ramp)", "v(xdtc.sharp)",
              "v(refd)", "v(xinj.t1)"]
     lines += control([f"save {' '.join(saved)}", f"tran 1p {EDGE_STOP_S:.6e} 0 {EDGE_MAX_STEP_S:.1e}",
-                      "set wr_singlescale", "set wr_vecnames", f"wrdata budget_edges.txt {' '.join(saved)}"], klu=True)
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata budget_edges.txt {' '.join(saved)}"])
     deck = Path(folder) / "budget_edges.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -273,7 +271,7 @@ def kick_deck(corner, folder, band):
     ]
     saved = ["v(tp)", "v(tn)", "v(vctrl)"]
     lines += control([f"save {' '.join(saved)}", f"tran 1p {stop:.6e} 0 {KICK_MAX_STEP_S:.1e}",
-                      "set wr_singlescale", "set wr_vecnames", f"wrdata budget_kicks.txt {' '.join(saved)}"], klu=True)
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata budget_kicks.txt {' '.join(saved)}"])
     deck = Path(folder) / "budget_kicks.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, np.array(kicks)

@@ -40,14 +40,8 @@ HOLD_V = 0.32
 MAX_STEP_S = 6e-12
 MID_TRIM = 16
 TOP_TRIM = 31
-# The copies start from a kick that brings the tank near its full swing, which then settles within about
-# 2.5 ns, and their frequency is taken after OSCILLATOR_SETTLE_NS. The clock group keeps a small kick and the
-# longer run, so that its divider's first edge after 2 ns and the selection's pulse stay where they were.
-OSCILLATOR_NS = 7
-OSCILLATOR_SETTLE_NS = 3
-START_KICK = "pulse(0 8m 0 20p 20p 150p 1)"
-CLOCK_NS = 9
-CLOCK_KICK = "pulse(0 1m 0 10p 10p 50p 1)"
+# A 6 ns run moved the band frequency by up to 2.6 MHz at slow, because the amplitude is still settling
+OSCILLATOR_NS = 9
 # 1/f^2 is linear in the switched capacitance, so band 0 and the four single-bit bands give every band
 BAND_POINTS = (0, 1, 2, 4, 8)
 
@@ -142,7 +136,6 @@ def control(saved, stop_s, data, max_step_s=MAX_STEP_S):
         ".control",
         "set num_threads=1",
         "option method=trap",
-        "option klu",
         # If Newton, gmin and source stepping all fail, the operating point comes from a short transient. The
         # default (10 us in 100 ns steps) ran for over 15 CPU minutes on a free-running deck at fast.
         "optran 1 1 1 1n 20n 0",
@@ -296,7 +289,7 @@ def oscillator_deck(corner, name, band, trim, offset, clock=False, pulses=(), st
     else:
         lines += [f"Bvctrl vctrl_drv 0 V = v(vcm) + {offset:.4f}", "Rvctrl vctrl_drv vctrl 10k"]
     lines += [
-        f"Ikick tp tn {CLOCK_KICK if clock else START_KICK}",
+        "Ikick tp tn pulse(0 1m 0 10p 10p 50p 1)",
         *code_sources("band", 4, band),
         *code_sources("trim", 5, trim),
     ]
@@ -314,10 +307,10 @@ def tank_crossings(wave, edge="both"):
     return crossings(t, difference, 0.0, edge, hysteresis=0.1)
 
 
-def oscillator_frequency(corner, name, settle_ns=OSCILLATOR_SETTLE_NS):
+def oscillator_frequency(corner, name):
     wave = read_wrdata(corner.folder / f"{name}.txt")
     edges = tank_crossings(wave, "rise")
-    edges = edges[edges > settle_ns * 1e-9]
+    edges = edges[edges > OSCILLATOR_NS * 1e-9 / 2]
     if len(edges) < 10:
         raise ValueError(f"{name} shows {len(edges)} oscillator cycles")
     return 1 / float(np.median(np.diff(edges))), wave
@@ -550,7 +543,7 @@ def characterise(corner, reference_hz=REFERENCE_HZ):
     pulses = injection_pulses(tank_crossings(reference_wave), INJECTION_FIRST_NS * 1e-9, INJECTION_OFFSET_S,
                               INJECTION_SPACING_PERIODS, INJECTION_PULSES, delay)
     decks = [
-        oscillator_deck(corner, "clock", band, MID_TRIM, 0.0, clock=True, stop_ns=CLOCK_NS),
+        oscillator_deck(corner, "clock", band, MID_TRIM, 0.0, clock=True),
         oscillator_deck(corner, "injection", INJECTION_BAND, MID_TRIM, 0.0, pulses=pulses,
                         stop_ns=(pulses[-1] + 2.2e-9) * 1e9),
         oscillator_deck(corner, "gain_low", band, MID_TRIM, -HOLD_V),
@@ -565,7 +558,7 @@ def characterise(corner, reference_hz=REFERENCE_HZ):
     gain, quadratic = fit_gain(low, copies[band], high, HOLD_V)
     step = trim_step(oscillator_frequency(corner, "trim_low")[0], oscillator_frequency(corner, "trim_high")[0], TOP_TRIM)
     # The clock group's own loads pull the tank below the copies; one added capacitance carries that to every band.
-    loaded, _ = oscillator_frequency(corner, "clock", CLOCK_NS / 2)
+    loaded, _ = oscillator_frequency(corner, "clock")
     bands = shift_bands(copies, band, loaded)
     clock = {**fit_clock_delays(corner, "clock"), **fit_injection_run(corner, "injection", pulses)}
 

@@ -116,14 +116,11 @@ def preamble(corner, title):
     return [title, f".include {corner.header}", f".include {corner.netlist}", f".include {TOP}"]
 
 
-def control(saved, stop_s, max_step_s, data, tight=False, klu=False):
+def control(saved, stop_s, max_step_s, data, tight=False):
     return [
         ".control",
         "set num_threads=1",
         "option method=trap",
-        # KLU saves a tenth of the oscillator decks, but in the edge-timing decks it moves the fitted
-        # sensitivities within their few-tenths-of-a-ps residual for no saving, so those keep the default solver
-        *(["option klu"] if klu else []),
         # With the default truncation error the edges were placed tens of ps off between long steps
         *(["option trtol=1"] if tight else []),
         f"save {' '.join(saved)}",
@@ -208,7 +205,7 @@ def clock_deck(corner, folder, band):
         ]
         saved += [f"v(tp{s})", f"v(tn{s})", f"v(selpulse{s})", f"v(clk_out{s})"]
     deck = Path(folder) / "supply_clock.sp"
-    deck.write_text("\n".join(lines + control(saved, CLOCK_STOP_S, CLOCK_MAX_STEP_S, "supply_clock.txt", klu=True)) + "\n")
+    deck.write_text("\n".join(lines + control(saved, CLOCK_STOP_S, CLOCK_MAX_STEP_S, "supply_clock.txt")) + "\n")
     return deck
 
 

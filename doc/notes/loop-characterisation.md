@@ -23,7 +23,7 @@ Every run is its own ngspice process with one thread, and as many run at once as
 
 | Run | Deck | Gives |
 |---|---|---|
-| band0, band1, band2, band4, band8 | one oscillator copy each (coil, core, tank buffer, ck wire, injector held off), trim 16, VCM, 7 ns | every band at trim 16 |
+| band0, band1, band2, band4, band8 | one oscillator copy each (coil, core, tank buffer, ck wire, injector held off), trim 16, VCM, 9 ns | every band at trim 16 |
 | sampler | reference buffer with both samplers and filters, the DTC and the injector held off, 100 ns | sampler sine, share ratio, filter time constant, CALPULSE, REFCLK |
 | trigger | the injector alone, fired once | delay from trig to the pulse's centre |
 | gain_low, gain_high | copy on the band nearest 32 fref at VCM -/+ 0.32 V | Kvco and its second-order term |
@@ -37,13 +37,10 @@ The first three rows run together, then the other six, which need the chosen ban
 
 Band. The bands switch capacitors, so 1/f^2 is linear in each band bit, and band 0 with the four single-bit bands
 fixes every band. The copies lack the divider, selection and output buffer on ck, so all 16 are then moved by one
-added capacitance until the chosen band matches the clock group's run. The copies are kicked with 8 mA for 150 ps,
-which starts the tank near its full swing, run for 7 ns, and their frequency is taken from the crossings after 3 ns. With
-a 1 mA, 50 ps kick the swing was still growing at 7 ns, and a 9 ns run read the band 0 copy from crossings whose swing
-rose from 0.59 to 0.80 V. At slow the band 8 copy gave 3029.9 MHz from the second half of such a 9 ns run and 3027.1 MHz
-from a 6 ns run with the crossings after 3 ns (development runs at slow, schematic). The clock group keeps the small
-kick and its 9 ns, because a faster start could move its divider's first edge after 2 ns, which the delays are
-measured from, out of the run.
+added capacitance until the chosen band matches the clock group's run. Every oscillator run is 9 ns long, and the
+frequency is taken from the crossings of its second half. At slow the band 8 copy gave 3029.9 MHz this way and 3027.1 MHz
+from a 6 ns run with the crossings after 3 ns (development runs at slow, schematic), because the amplitude is still
+settling.
 
 Gain and trim. Kvco and the trim step are taken on the band nearest 32 fref. A fixed capacitance step moves the
 frequency by f^3 times a constant, so the loop presets scale both by (f / f_band)^3 for other bands.
