@@ -27,7 +27,8 @@ make that possible:
   top at fast, past the 20 mV that meas/osc.py allows, and the 15 ns runs had read 18 mV.
   A bench source holds VCTRL at its own source through 1 kohm until 1 ns and lets go by
   1.4 ns. VCTRL now reads within 6 mV of both ends at fast.
-- `option klu` saves about 11 % of each run.
+- `option klu` saves 11 % of the runs at typical and 2 % at slow and fast (whole decks run bare,
+  81.8 against 83.3 CPU s at slow and 121.5 against 124.2 CPU s at fast).
 
 ## Figures before and after
 
