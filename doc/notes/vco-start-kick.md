@@ -55,3 +55,9 @@ VCTRL sitting nearer the hold range's ends (the top of band 15 at fast 1.5 MHz l
 ripple shift is taken against a run whose VCTRL is held still, and the clamp removes the
 start-up part of the moving run's VCTRL offset, so it is lower at every corner. At slow the
 smallest swing was read from a run still growing, which the new start avoids.
+
+At the crossings with the lowest band and the smallest swing (fast_slow_passives, band 0 at
+2.757 GHz and 0.51 V) and with the largest swing (slow_fast_passives, 1.02 to 1.06 V), the short
+runs read the band rows within 2.0 MHz of doc/crossings.md (f_low_ghz 2.7567 and 3.0981,
+f_high_ghz 3.3347 and 3.6512, overlap_mhz 16.53 and 15.65, osc bench through the crossings
+configuration, schematic).
