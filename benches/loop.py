@@ -288,9 +288,12 @@ def find_presets(corner, reference_hz, parameters, details):
         """
         t = wave["time"]
         source = crossings(t, wave["v(ref_src)"], 0.0, "rise")
-        error = float(sampling_errors(select[-1:], source)[0])
+        last = inside_span(select, source)[-1:]
+        if not len(last):
+            sys.exit("loop: no sampling edge within the free-running run's reference crossings")
+        error = float(sampling_errors(last, source)[0])
         aligned = edge is not None and abs(error - edge) < ALIGNED_S
-        held = held_level(t, *(wave[side] for side in PRERUN_PLL_SIDES), wave["v(ph)"], select[-1], corner.vreg / 2)
+        held = held_level(t, *(wave[side] for side in PRERUN_PLL_SIDES), wave["v(ph)"], last[0], corner.vreg / 2)
         mean, amplitude, phase = fit["sampler"]
         shift = held - (mean + amplitude * math.sin(2 * math.pi * reference_hz * error + phase))
         if aligned:

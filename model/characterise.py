@@ -42,6 +42,8 @@ MID_TRIM = 16
 TOP_TRIM = 31
 # A 6 ns run moved the band frequency by up to 2.6 MHz at slow, because the amplitude is still settling
 OSCILLATOR_NS = 9
+# The half-rate selection's first SELPULSE comes a whole DIV period after the start at slow
+CLOCK_NS = 16
 # 1/f^2 is linear in the switched capacitance, so band 0 and the four single-bit bands give every band
 BAND_POINTS = (0, 1, 2, 4, 8)
 
@@ -549,7 +551,7 @@ def characterise(corner, reference_hz=REFERENCE_HZ):
     pulses = injection_pulses(tank_crossings(reference_wave), INJECTION_FIRST_NS * 1e-9, INJECTION_OFFSET_S,
                               INJECTION_SPACING_PERIODS, INJECTION_PULSES, delay)
     decks = [
-        oscillator_deck(corner, "clock", band, MID_TRIM, 0.0, clock=True),
+        oscillator_deck(corner, "clock", band, MID_TRIM, 0.0, clock=True, stop_ns=CLOCK_NS),
         oscillator_deck(corner, "injection", INJECTION_BAND, MID_TRIM, 0.0, pulses=pulses,
                         stop_ns=(pulses[-1] + 2.2e-9) * 1e9),
         oscillator_deck(corner, "gain_low", band, MID_TRIM, -HOLD_V),
