@@ -23,6 +23,8 @@ WARM_CYCLES = 2
 SWEEP_CYCLES = [None] * WARM_CYCLES + [delay for delay in PAIR_DELAYS_PS for _ in range(2)]
 ZERO_CYCLES = [None] * WARM_CYCLES + [0, 0]
 REF_S_LEAD_S = 150e-12
+# the divider's slave latch output, which the sampling path passes between ckb and half
+SLAVE = "v(xclock.xdiv.sp)"
 
 # Starting bands for 3.12 and 3.28 GHz at trim 16 and vctrl = vcm. The chain deck measures the
 # tank in both and moves each to the band nearest its target.
@@ -112,7 +114,7 @@ def chain_deck(corner, bands, gate):
     for bit in range(4):
         lines.append(f"Vband{bit} band{bit}_drv 0 {{vdd*(floor(band/{2 ** bit}) - 2*floor(band/{2 ** (bit + 1)}))}}")
         lines.append(f"Rband{bit} band{bit}_drv band{bit} 1k")
-    saved = ["v(tp)", "v(tn)", "v(ck)", "v(selpulse)", f"v(xinj.{gate})", "v(calpulse)"]
+    saved = ["v(tp)", "v(tn)", "v(ckb)", "v(half)", SLAVE, "v(selpulse)", f"v(xinj.{gate})", "v(calpulse)"]
     lines += [
         ".control",
         "set num_threads=1",
@@ -120,11 +122,11 @@ def chain_deck(corner, bands, gate):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(saved)}",
-        "tran 1p 7.6n 0 5p",
+        "tran 1p 7.8n 0 5p",
         f"wrdata chain0.txt {' '.join(saved)}",
         f"alterparam band = {bands[1]}",
         "reset",
-        "tran 1p 7.6n 0 5p",
+        "tran 1p 7.8n 0 5p",
         f"wrdata chain1.txt {' '.join(saved)}",
         ".endc",
         ".end",
@@ -394,7 +396,7 @@ def main():
         total_cpu += cpu
         total_overflows += overflows
         waves = [read_wrdata(corner.folder / f"chain{index}.txt") for index in range(2)]
-        chains = [timing.real_chain(wave, "", corner.vreg / 2) for wave in waves]
+        chains = [timing.real_chain(wave, "", corner.vreg / 2, SLAVE) for wave in waves]
         moved = timing.next_bands(bands, [chain["frequency"] for chain in chains])
         if moved == bands:
             break

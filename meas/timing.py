@@ -200,10 +200,17 @@ def dtc_step(t, trig, out, half):
     return float(steps.max())
 
 
-def real_chain(wave, suffix, half):
-    """Oscillator frequency and the delay from the tank's falling differential crossing to selpulse's fall."""
+def real_chain(wave, suffix, half, slave):
+    """Oscillator frequency and the delay from the tank's falling differential crossing to selpulse's fall.
+
+    The path runs through ckb's rise, the divider's slave output (slave, a column name) rising, and half's
+    fall. The whole path is longer than a tank period, so the crossing is found by stepping back one
+    stage at a time to the last edge of each signal ahead of the next one, each stage being shorter
+    than that signal's period.
+    """
     t = wave["time"]
-    for name in (f"v(tp{suffix})", f"v(tn{suffix})", f"v(ck{suffix})", f"v(selpulse{suffix})"):
+    for name in (f"v(tp{suffix})", f"v(tn{suffix})", f"v(ckb{suffix})", f"v(half{suffix})", slave,
+                 f"v(selpulse{suffix})"):
         if name not in wave:
             raise ValueError(f"the chain waveform has no {name}")
     differential = wave[f"v(tp{suffix})"] - wave[f"v(tn{suffix})"]
@@ -215,13 +222,19 @@ def real_chain(wave, suffix, half):
     if len(late) < 4:
         raise ValueError(f"the oscillator {suffix} does not run")
     frequency = 1 / float(np.median(np.diff(late)))
-    ck = crossings(t, wave[f"v(ck{suffix})"], half, "fall")
-    ck = ck[ck < sel[0]]
-    if len(ck) == 0:
-        raise ValueError(f"no ck{suffix} fall before selpulse{suffix}")
-    tank = tank[tank < ck[-1]]
+    levels = wave[slave][t > t[-1] / 2]
+    slave_mid = 0.5 * (float(levels.max()) + float(levels.min()))
+    edge = sel[0]
+    for name, level, kind in ((f"v(half{suffix})", half, "fall"), (slave, slave_mid, "rise"),
+                              (f"v(ckb{suffix})", half, "rise")):
+        found = crossings(t, wave[name], level, kind)
+        found = found[found < edge]
+        if len(found) == 0:
+            raise ValueError(f"no {name} {kind} ahead of selpulse{suffix}")
+        edge = found[-1]
+    tank = tank[tank < edge]
     if len(tank) == 0:
-        raise ValueError(f"no tank crossing before ck{suffix}")
+        raise ValueError(f"no tank crossing before ckb{suffix}")
     return {"frequency": frequency, "delay": float(sel[0] - tank[-1])}
 
 

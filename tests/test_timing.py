@@ -172,18 +172,28 @@ def test_dtc_step_is_the_larger_neighbour():
         timing.dtc_step(t, trig[: len(t) // 2], out[: len(t) // 2], HALF)
 
 
-def chain_wave(frequency=3.2e9, sel_delay=150 * PS, gate_centre=5.0e-9, cal_delay=140 * PS):
+def chain_wave(frequency=3.2e9, sel_delay=450 * PS, gate_centre=5.0e-9, cal_delay=140 * PS):
     t = np.arange(0, 6e-9, STEP)
+    period = 1 / frequency
     differential = 0.8 * np.sin(2 * math.pi * frequency * t)
-    tank_falls = (np.arange(30) + 0.5) / frequency
+    tank_falls = (np.arange(30) + 0.5) * period
     crossing = tank_falls[tank_falls > 4e-9][0]
-    ck_falls = tank_falls + 100 * PS
+    # ckb rises 130 ps after every falling crossing, the slave output rises 40 ps after every second
+    # one, half falls 200 ps later, and selpulse follows the half fall that the selected crossing makes
+    ckb_rises = tank_falls + 130 * PS
+    slave_rises = ckb_rises[::2] + 40 * PS
+    if not np.any(np.isclose(slave_rises, crossing + 170 * PS, rtol=0, atol=1 * PS)):
+        slave_rises = ckb_rises[1::2] + 40 * PS
+    half_falls = slave_rises + 200 * PS
+    sel_fall = crossing + sel_delay
     wave = {
         "time": t,
         "v(tp0)": 1.5 + differential / 2,
         "v(tn0)": 1.5 - differential / 2,
-        "v(ck0)": ramp_pulses(t, ck_falls - 0.5 / frequency, ck_falls),
-        "v(selpulse0)": ramp_pulses(t, [crossing + sel_delay - 150 * PS], [crossing + sel_delay]),
+        "v(ckb0)": ramp_pulses(t, ckb_rises, ckb_rises + 0.5 * period),
+        "v(xdiv0.sp)": 1.2 + 0.3 * ramp_pulses(t, slave_rises, slave_rises + period) / 1.5,
+        "v(half0)": ramp_pulses(t, half_falls - period, half_falls),
+        "v(selpulse0)": ramp_pulses(t, [sel_fall - 300 * PS], [sel_fall]),
         "v(xinj.g1)": 1.5 - ramp_pulses(t, [gate_centre - 20 * PS], [gate_centre + 20 * PS]),
         "v(calpulse)": ramp_pulses(t, [gate_centre + cal_delay - 150 * PS], [gate_centre + cal_delay]),
     }
@@ -191,9 +201,12 @@ def chain_wave(frequency=3.2e9, sel_delay=150 * PS, gate_centre=5.0e-9, cal_dela
 
 
 def test_real_chain_known_delay():
-    chain = timing.real_chain(chain_wave(), "0", HALF)
+    # the path is longer than a tank period, so the last crossing ahead of selpulse is the wrong one
+    chain = timing.real_chain(chain_wave(), "0", HALF, "v(xdiv0.sp)")
     assert chain["frequency"] == pytest.approx(3.2e9, rel=1e-3)
-    assert chain["delay"] == pytest.approx(150 * PS, abs=0.5 * PS)
+    assert chain["delay"] == pytest.approx(450 * PS, abs=0.5 * PS)
+    chain = timing.real_chain(chain_wave(sel_delay=390 * PS), "0", HALF, "v(xdiv0.sp)")
+    assert chain["delay"] == pytest.approx(390 * PS, abs=0.5 * PS)
 
 
 def test_replica_chain_known_delay():
@@ -204,7 +217,11 @@ def test_chain_missing_pulse_fails():
     wave = chain_wave()
     wave["v(selpulse0)"] = np.zeros_like(wave["time"])
     with pytest.raises(ValueError):
-        timing.real_chain(wave, "0", HALF)
+        timing.real_chain(wave, "0", HALF, "v(xdiv0.sp)")
+    wave = chain_wave()
+    del wave["v(xdiv0.sp)"]
+    with pytest.raises(ValueError):
+        timing.real_chain(wave, "0", HALF, "v(xdiv0.sp)")
     wave = chain_wave()
     del wave["v(calpulse)"]
     with pytest.raises(ValueError):
