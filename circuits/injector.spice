@@ -62,7 +62,6 @@ Cwrd1 rd1 vss 1f $ wire
 * MIM capacitor would not. It sets the replica's delay at typical.
 XRDS rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5 $ trim
 XMDC1 vss rd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ trim
-XMDC2 vreg rd2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ trim
 XMDP2 t2d rd2 vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)} $ untimed
 XMDN2 t2d rd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ sharpens the edge
 Cwrd2 rd2 vss 1f $ wire
@@ -96,24 +95,27 @@ XRTAP vta vbr vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.2
 Cwvta vta vss 1f $ wire
 
 * input stage copies, coupled and biased as in the tank buffer
-* Each gate rests 55 to 115 mV on the far side of its bias, so that the stage's output rests near a
+* The bias resistors are a quarter of the tank buffer's, so that each gate is back at its level
+* within 5 ns of trig's edges. With the tank buffer's own resistors calpulse came 17 ps later in a
+* 100 MHz train than on a first edge.
+* Each gate rests 50 to 120 mV on the far side of its bias, so that the stage's output rests near a
 * rail and the stage switches early in its ramp, wherever the corner puts its trip point. Small
 * mirror currents through the bias resistors set that step.
 XCNB gnb cxs sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ tank buffer XCNP
 XCPB gpb cxs sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ tank buffer XCPP
-XRNB gnb vta vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ tank buffer XRNP
-XRPB gpb vbr vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ tank buffer XRPP
-XOND vod vod vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ mirror for the two lifts
-XONS vod rbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ the same current as XONA
-XONB gnb vod vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ lifts gnb above the trip point
-XOPB gpb vod vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ lifts gpb above vbr
+XRNB gnb vta vss sky130_fd_pr__res_xhigh_po w=0.35 l=2 $ tank buffer XRNP at a quarter of its length
+XRPB gpb vbr vss sky130_fd_pr__res_xhigh_po w=0.35 l=2 $ tank buffer XRPP at a quarter of its length
+XOND vod vod vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ mirror for the two lifts
+XONS vod rbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.75 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ the same current as XONA
+XONB gnb vod vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ lifts gnb above the trip point
+XOPB gpb vod vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ lifts gpb above vbr
 Cwvod vod vss 0.5f $ wire
 XCNA gna c0s sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ tank buffer XCNN
 XCPA gpa c0s sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ tank buffer XCPN
-XRNA gna vta vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ tank buffer XRNN
-XRPA gpa vbr vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ tank buffer XRPN
-XONA gna rbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ takes gna below the trip point
-XOPA gpa rbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ takes gpa below vbr
+XRNA gna vta vss sky130_fd_pr__res_xhigh_po w=0.35 l=2 $ tank buffer XRNN at a quarter of its length
+XRPA gpa vbr vss sky130_fd_pr__res_xhigh_po w=0.35 l=2 $ tank buffer XRPN at a quarter of its length
+XONA gna rbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.75 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ takes gna below the trip point
+XOPA gpa rbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.75 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ takes gpa below vbr
 Cwgnb gnb vss 1f $ wire
 Cwgpb gpb vss 1f $ wire
 Cwgna gna vss 1f $ wire
@@ -149,8 +151,8 @@ Cwrckb rckb vss 1f $ wire
 
 * release, 1 to 2 ns after c0
 * xr sends the replica's latches back to their resting state while the window is already shut.
-XMXP1 xd c0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ slow, untimed
-XMXN1 xd c0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ slow, untimed
+XMXP1 xd c0 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ quick return once c0 falls
+XMXN1 xd c0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ slow fall sets the release
 XCXD xd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF
 XMXP2 xr xd vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ untimed
 XMXN2 xr xd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ untimed

@@ -1,5 +1,7 @@
 # Injector: calibration pulse delay drifts over the corners
 
+This note covers the replica of the full-rate sampling path, which the replica of the half-rate path has replaced (see the note on the half-rate calibration pulse).
+
 The calibration pulse must fall after the injection pulse's centre by the same delay by which selpulse falls after the tank's crossing, so that the two samplers agree when the injection centre sits on the crossing. The real chain is the tank buffer (two mirror-biased split-gate stages and an AC-coupled, self-biased output stage), ck, the clock selection's NAND and inverter, and selpulse with a sampler and 20 fF of wire on it. The timing bench measures both chains on transistors in one deck and reports their difference as `replica_ps` (real minus replica, so a positive value means calpulse falls early).
 
 ## Replica
