@@ -27,7 +27,7 @@ Timing bench, schematic, nominal, on the clock path of 368de66 (real and replica
 | slow | 610.0 / 601.9 | 630.6 / 630.2 | -20.6 / -28.4 | 32.17 |
 | fast | 382.6 / 386.7 | 387.4 / 386.7 | -4.8 / 0.0 | 7.38 |
 
-The replica matches at typical and fast but is 21 to 28 ps long at slow, so timing_error misses the specification's 8 ps there. The chain deck fires one pulse after the operating point; in a 100 MHz train the replica's later pulses come 2.4 ps (typical) and 0.4 ps (fast) after its first (see the note on the replica in a pulse train).
+The replica matches at typical and fast but is 21 to 28 ps long at slow, so timing_error misses the specification's 8 ps there. The chain deck fires one pulse after the operating point; in a 100 MHz train the replica's later pulses come 2.4, 8.2 and 0.5 ps after its first at typical, slow and fast (see the note on the replica in a pulse train), which at slow adds to the miss.
 
 ## Attempts
 
