@@ -29,6 +29,8 @@ Timing bench, schematic, nominal, on the clock path of 368de66 (real and replica
 
 The replica matches at typical and fast but is 21 to 28 ps long at slow, so timing_error misses the specification's 8 ps there. The chain deck fires one pulse after the operating point; in a 100 MHz train the replica's later pulses come 2.4, 8.2 and 0.5 ps after its first at typical, slow and fast (see the note on the replica in a pulse train), which at slow adds to the miss.
 
+Over 12 mismatch samples at typical (timing bench, schematic) replica_ps ran from -42.1 to +28.9 ps at 3.12 GHz, about 22 ps at one sigma, and error_ps from 5.9 to 41.1 ps, 9 of 12 over 8 ps. The replica is built from many small devices (the 0.42 um offset mirrors and trim gate, 1 um trip-point copies, the half-size master latch), and the offsets that set its converter and input stages are 25 to 120 mV, so a few millivolts of threshold mismatch move it by picoseconds. Larger offset and trip-point devices are the first thing to try there.
+
 ## Attempts
 
 Development chain deck (one tank through the real path and the injector on it, one band per corner, schematic, nominal). The figure is the replica's delay less the real path's, so a positive value means calpulse falls late. The first block ran on the clock branch's first half-rate cells, the second on those of 368de66.
