@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
 requirements and the plan. Each finding below is a concrete case that broke the plan, with the fix that the plan
 took in and the run or test that now covers it. Findings R1 to R11 come from the first review, C1 to C6 from a
 second reading of the plan, T1 to T15 from a review of the first transistor loop (its netlists, notes, waveforms
-and a CI run) and D1 to D5 from a reading of the revised plan. A run named here is a ``signoff sim`` or
+and a CI run), D1 to D5 from a reading of the revised plan, V1 to V14 from a review of the release that ran the
+loop at every corner with the logic and model, and W1 to W5 from a reading of the plan revised after it. Rows marked
+"next release" have their fix in the plan but no circuit, logic or bench yet. A run named here is a ``signoff sim`` or
 ``signoff run`` of ``signoff/mimvane.toml`` unless it says otherwise, and every figure is from the schematic.
 
 .. list-table::
@@ -284,6 +286,121 @@ and a CI run) and D1 to D5 from a reading of the revised plan. A run named here 
      - Tracking threshold +/-4096 decisions.
      - ``rtl/dtc_tracker.sv`` and ``tests/rtl/tb_dtc_tracker.sv``. The rate is too slow for the 1 MHz/ms drift
        case (see R5).
+   * - V1
+     - The typical settling run held the tank crossing of the other sign, and the lock figure only measured
+       stationarity, so the bench passed on a false lock.
+     - blocks the loop
+     - The loop bench saves the switch gate, prints injection_offset_ps, kick_ps and timing_offset_ps, and fails
+       when the pulses hold a crossing of the other sign or the first pulse after the release lands outside a
+       quarter tank period of the selected crossing.
+     - ``loop`` bench at every corner; ``tests/test_loop_bench.py`` (synthetic traces with the pulse on the other
+       crossing, near it, and a first pulse outside the capture range, all of which must fail).
+   * - V2
+     - CALPULSE fell 59 ps later in the assembled loop than in the timing bench, and the presets took it while
+       REFCLK was still settling.
+     - misses timing_error, false lock
+     - DC-coupled replica; the DTC code searched in the settling run's hold with the filters at the lock point and
+       REFCLK settled; the timing bench driven as the loop drives its chains.
+     - ``loop`` bench (``search_code``, ``refclk_last_move_ps``, a failure when REFCLK still moves 1 ps a cycle);
+       ``injector`` development bench. The timing bench's three-period drive: next release.
+   * - V3
+     - The replica had 14 ps of mismatch at one sigma.
+     - misses timing_mismatch
+     - Replica devices of 16 times the area, a larger tank-buffer output stage, a sampler pair within 1.5 ps.
+     - Next release. The half-rate replica spreads by about 22 ps at one sigma (``timing`` bench, 12 samples,
+       listed).
+   * - V4
+     - The speed bench loaded ck, ckb and SELPULSE far more lightly than the top level.
+     - blocks the loop at slow
+     - The speed bench instances the top level's loads: the output buffer with its pad, the divider's clock
+       inputs, a sampler on SELPULSE and ph, and the wire estimates.
+     - ``speed`` bench, every point.
+   * - V5
+     - The TSPC selection window and first divider stage failed near 3.1 to 3.45 GHz at ss, -40 C.
+     - blocks the loop at slow
+     - Current-mode divide-by-2 on ck and ckb with conversion to HALF, selection at half rate, sampling edge on
+       HALF's fall.
+     - ``speed`` bench: speed_margin met at all twelve points (the sweep ends at 1.10 of the oscillator's top,
+       so the figures are floors).
+   * - V6
+     - The spur bench counted the injection against an infinitely stiff loop.
+     - spur figure wrong by 17 dB
+     - Kick from the equilibrium of injection and type-I path, with the largest Kvco over the hold range and the
+       sine's slope at 1.2 Vpp.
+     - ``spur`` bench at every corner; ``tests/test_spur.py``. The loop bench prints the kick it measures.
+   * - V7
+     - The offset search leaves a one-sided residual of up to one trim step, in which tracking freezes.
+     - misses timing_error
+     - 3-bit fine trim.
+     - Next release.
+   * - V8
+     - The comparator evaluates on the clock edge on which the logic reads it.
+     - cal_fail with a late logic clock
+     - Evaluation on CLKH's fall, decision read on the next rise.
+     - Next release.
+   * - V9
+     - The timing bench left out three terms, and SELPULSE peaked at 1.17 to 1.27 V at slow.
+     - misses timing_error
+     - The terms added with their signs; a selection output that settles within a quarter tank period.
+     - SELPULSE: ``speed`` bench (``selpulse_settle_pct``, ``selpulse_peak_v``). The timing bench's terms: next
+       release.
+   * - V10
+     - The DTC and injector carry most of the supply-induced jitter.
+     - misses supply_jitter
+     - Delays insensitive to VREG, pushing refitted from transient ripple.
+     - Next release (``model`` bench, supply_jitter listed).
+   * - V11
+     - The model starts in a different basin from the transistors.
+     - misses model_agreement
+     - Selection delay and replica offset fitted from the running loop; a comparison of runs on different
+       crossings is a miss.
+     - Next release. The loop bench already fails before the comparison when the transistors hold the other
+       crossing.
+   * - V12
+     - The measured block currents add up to the whole power budget.
+     - misses power
+     - Output buffer without static current at 1.5 mA; clock path within 1.5 mA.
+     - Clock path: 1.467 mA at typical (development deck). Output buffer: a chain without static current reached
+       1.87 mA but lost CLK_OUT edges under injection at slow, so the self-biased buffer (2.42 mA, ``output``
+       bench's current_ma) stays (listed, note on the plain output chain).
+   * - V13
+     - Nothing presets VCTRL to VCM at start.
+     - lock time
+     - VCTRL preset switch held through the offset trim.
+     - Next release.
+   * - V14
+     - CI took 244 CPU minutes.
+     - CI over two hours on two cores
+     - Cuts that keep every check.
+     - ``osc`` bench 95 to 123 CPU s a corner (419 to 494 before); loop presets from short runs and the DTC
+       search inside the hold; CI's CPU time in the README.
+   * - W1
+     - Splitting CALPULSE after the enable would stop it whenever injection is off.
+     - cal_fail on every part
+     - Split after the shared input stage; the enable gates the pulse in a later stage.
+     - ``injector`` development bench: CALPULSE within 0.04 ps with injection on and off, and the switch gate
+       stays above 1.42 V with injection off, at every corner.
+   * - W2
+     - The timing budget did not add up.
+     - misses timing_mismatch
+     - Budget restated at 2.6 sigma with 0.625 of a step.
+     - Next release.
+   * - W3
+     - With injection on the samplers see only a small share of the injection's offset.
+     - tracking null moves
+     - Tracking decides in injection-off windows.
+     - Next release.
+   * - W4
+     - The loop bench's offset with injection on is the residual, not the offset, and the spur's K is largest
+       at the top of the hold range.
+     - wrong comparison
+     - D derived from the residual, the kick and K; the spur bench takes the largest gain.
+     - ``loop`` bench (``timing_offset_ps``); ``spur`` bench; ``tests/test_injection.py``.
+   * - W5
+     - Three-period drives and REFCLK settling everywhere would add an hour of CPU.
+     - CI time
+     - The three-period drive once per corner; the DTC preset taken inside the settling run's hold.
+     - ``loop`` bench (the search inside the hold). The timing bench's drive: next release.
 
 Results behind the table
 ------------------------
