@@ -29,7 +29,6 @@ from meas.injection import (  # noqa: E402
     kicks,
     pulse_centres,
     selected_crossings,
-    settling,
     tank_crossings,
     timing_offset,
 )
@@ -41,6 +40,7 @@ from meas.loop import (  # noqa: E402
     one_edge_per_cycle,
     read_code,
     read_figures,
+    trend,
     sampling_errors,
     toggles,
     tone_amplitude,
@@ -95,8 +95,9 @@ OPEN_CYCLES = 10
 HOLD_CYCLES = 8
 # The DTC search stops the run this long before the release, after the hold's last sampling edge and CALPULSE
 SEARCH_LEAD_S = 1e-9
-# REFCLK may still move this much per cycle when the search reads CALPULSE
+# REFCLK may still drift this much per cycle, over the hold's last four cycles, when the search reads CALPULSE
 REFCLK_SETTLED_S = 1e-12
+REFCLK_TREND_CYCLES = 4
 # The deck's search and the bench's own reading of the same waveforms must agree this well
 SEARCH_AGREEMENT_S = 1e-12
 # The hold lets go this long before a reference crossing, while the DTC's output is low, because enabling the
@@ -397,12 +398,15 @@ def search_in_hold(corner, wave, select, reference, presets, step_s, search_s):
     # REFCLK against the source, cycle by cycle through the hold
     refclk = crossings(t, wave["v(xtop.refclk)"], half, "rise")
     refclk = refclk[(refclk > reference[0]) & (refclk < search_s)]
-    try:
-        moves, settled_from = settling(sampling_errors(refclk, reference), REFCLK_SETTLED_S)
-    except ValueError as error:
-        sys.exit(f"loop: REFCLK has not settled when the DTC search reads CALPULSE ({error})")
-    print(f"refclk_last_move_ps = {moves[-1] * 1e12:.3f}")
-    print(f"refclk_settled_cycle = {settled_from + 1}")
+    # At slow REFCLK also moves a few ps from cycle to cycle with the samplers' kicks through ref_in, so the
+    # settling is judged on the trend of the hold's last cycles.
+    edges = sampling_errors(refclk, reference)
+    drift, spread = trend(edges, REFCLK_TREND_CYCLES)
+    print(f"refclk_drift_ps_per_cycle = {drift * 1e12:.3f}")
+    print(f"refclk_spread_ps = {spread * 1e12:.3f}")
+    print(f"refclk_last_move_ps = {(edges[-1] - edges[-2]) * 1e12:.3f}")
+    if abs(drift) >= REFCLK_SETTLED_S:
+        sys.exit(f"loop: REFCLK still drifts {drift * 1e12:.2f} ps a cycle when the DTC search reads CALPULSE")
     return {"code": code, "to_lock_s": to_lock, "jump_s": printed["search_jump_s"]}
 
 

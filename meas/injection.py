@@ -200,21 +200,3 @@ def timing_offset(e, kick, K):
         raise ValueError(f"the pulse removes {beta:.3g} of the residual, outside (0, 1]")
     return e * (beta + K - beta * K) / K
 
-
-def settling(edges_minus_reference, bound):
-    """Per-cycle change of an edge against the reference, and the first cycle from which every change stays under bound.
-
-    changes[i] is the step from cycle i to cycle i + 1. An edge that is still moving by bound or
-    more at its last change raises.
-    """
-    values = series("edges_minus_reference", edges_minus_reference)
-    if values.size < 2:
-        raise ValueError("fewer than two cycles")
-    if number("bound", bound) <= 0:
-        raise ValueError("bound must be positive")
-    changes = np.diff(values)
-    over = np.nonzero(np.abs(changes) >= bound)[0]
-    first = 0 if over.size == 0 else int(over[-1]) + 1
-    if first >= changes.size:
-        raise ValueError(f"the edge still moves {abs(changes[-1]) * 1e12:.2f} ps in its last cycle")
-    return changes, first

@@ -140,3 +140,16 @@ def read_figures(text, names):
     if missing:
         raise ValueError(f"missing: {', '.join(missing)}")
     return found
+
+
+def trend(values, cycles=4):
+    """Slope per cycle of a straight line through the last cycles' values, and their rms spread about it."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < cycles or cycles < 3:
+        raise ValueError(f"{len(values)} values, {max(cycles, 3)} or more needed")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a value is not finite")
+    last = values[-cycles:]
+    slope, intercept = np.polyfit(np.arange(cycles), last, 1)
+    spread = float(np.sqrt(np.mean((last - (slope * np.arange(cycles) + intercept)) ** 2)))
+    return float(slope), spread

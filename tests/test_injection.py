@@ -255,23 +255,3 @@ def test_timing_offset_hand_value():
 def test_timing_offset_outside_range_raises(e, kick, loop):
     with pytest.raises(ValueError):
         injection.timing_offset(e, kick, loop)
-
-
-def test_settling_first_quiet_cycle():
-    # an edge closing 40 ps by half each cycle: changes 20, 10, 5, 2.5, 1.25 ps ...
-    edges = 40e-12 * 0.5 ** np.arange(12)
-    changes, first = injection.settling(edges, 1e-12)
-    assert changes[0] == pytest.approx(-20e-12)
-    assert first == 5
-    assert np.all(np.abs(changes[first:]) < 1e-12)
-    assert injection.settling(-edges, 1e-12)[1] == 5
-
-
-def test_settling_late_jump_and_no_settling():
-    edges = np.zeros(12)
-    edges[8:] = 3e-12
-    assert injection.settling(edges, 1e-12)[1] == 8
-    with pytest.raises(ValueError):
-        injection.settling(40e-12 * 0.9 ** np.arange(12), 1e-12)
-    with pytest.raises(ValueError):
-        injection.settling([1e-12], 1e-12)

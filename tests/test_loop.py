@@ -211,3 +211,18 @@ def test_read_figures_takes_each_name_once():
         read_figures("search_code = thirty\n", ("search_code",))
     with pytest.raises(ValueError, match="finite"):
         read_figures("search_code = nan\n", ("search_code",))
+
+
+def test_trend_separates_a_drift_from_alternation():
+    from meas.loop import trend
+
+    drifting = [10.0, 8.0, 6.0, 4.0, 2.0]
+    assert trend(drifting) == pytest.approx((-2.0, 0.0))
+    assert trend(drifting[::-1])[0] == pytest.approx(2.0)
+    alternating = [0.0, 3.0, 0.0, 3.0, 0.0, 3.0]
+    slope, spread = trend(alternating)
+    assert abs(slope) < 1.0 and spread == pytest.approx(1.5, rel=0.2)
+    with pytest.raises(ValueError):
+        trend([1.0, 2.0])
+    with pytest.raises(ValueError):
+        trend([1.0, float("nan"), 2.0, 3.0])
