@@ -24,6 +24,7 @@ from meas.characterise import scale_tuning, shift_bands, step_error  # noqa: E40
 from meas.edges import crossings, read_wrdata  # noqa: E402
 from meas.injection import (  # noqa: E402
     captured,
+    found_offsets,
     held_sign,
     injection_offsets,
     kicks,
@@ -422,6 +423,8 @@ def injection_figures(corner, wave, select, released_s, parameters, details, pre
     rising, falling = tank_crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"])
     tank_period = float(np.median(np.diff(rising)))
     selected = selected_crossings(select, falling if SELECTED_SIGN < 0 else rising, parameters["select_delay_s"])
+    # a pulse whose SELPULSE would fall after the end of the run has no selected crossing to be judged against
+    centres = centres[centres < selected[-1] + tank_period / 2]
     signs, holds = held_sign(centres, rising, falling, SELECTED_SIGN)
     print(f"pulses_on_selected_sign = {int(np.sum(signs[-10:] == SELECTED_SIGN))}")
     failures = [] if holds else ["the injection holds a tank crossing of the other sign (false lock)"]
@@ -429,12 +432,14 @@ def injection_figures(corner, wave, select, released_s, parameters, details, pre
         offsets = injection_offsets(centres, selected, tank_period)
     except ValueError as error:
         return failures + [f"the pulses do not stay near the crossing SELPULSE marks ({error})"]
-    print(f"first_pulse_offset_ps = {offsets[0] * 1e12:.3f}")
-    if not captured(offsets[0], tank_period):
-        failures.append(f"the first pulse after the release lands {offsets[0] * 1e12:.1f} ps from the selected"
+    both = np.sort(np.concatenate([rising, falling]))
+    found = found_offsets(both, centres, centres + offsets)
+    print(f"first_pulse_offset_ps = {found[0] * 1e12:.3f}")
+    if not captured(found[0], tank_period):
+        failures.append(f"the first pulse after the release lands {found[0] * 1e12:.1f} ps from the selected"
                         f" crossing, outside its capture range of {tank_period / 4 * 1e12:.1f} ps")
-    residual = float(np.mean(offsets[-10:]))
-    kick = float(np.mean(kicks(np.sort(np.concatenate([rising, falling])), centres[-10:])))
+    residual = float(np.mean(found[-10:]))
+    kick = float(np.mean(kicks(both, centres[-10:])))
     print(f"injection_offset_ps = {residual * 1e12:.3f}")
     print(f"kick_ps = {kick * 1e12:.3f}")
 

@@ -200,3 +200,27 @@ def timing_offset(e, kick, K):
         raise ValueError(f"the pulse removes {beta:.3g} of the residual, outside (0, 1]")
     return e * (beta + K - beta * K) / K
 
+
+
+def found_offsets(crossing_times, centres, selected, periods=3, guard=2):
+    """The offset each pulse finds: the selected crossing as the crossings before the pulse place it, minus the centre.
+
+    The crossing observed next to a pulse has already been moved by it, so the line through the crossings before the
+    pulse, as in kicks, gives the crossing the pulse found. selected holds the observed selected crossing of each pulse.
+    """
+    edges = series("crossing_times", crossing_times, increasing=True)
+    centres = series("centres", centres, increasing=True)
+    selected = series("selected", selected, increasing=True)
+    if selected.size != centres.size:
+        raise ValueError("one selected crossing per pulse is needed")
+    half = float(np.median(np.diff(edges)))
+    count = np.arange(edges.size)
+    found = []
+    for centre, crossing in zip(centres, selected):
+        inside = (edges >= centre - 2 * half * (guard + periods)) & (edges <= centre - 2 * half * guard)
+        if inside.sum() < periods * 2 - 1:
+            raise ValueError(f"the pulse at {centre * 1e9:.3f} ns has too few crossings before it")
+        line = np.polyfit(count[inside], edges[inside], 1)
+        index = int(np.argmin(np.abs(edges - crossing)))
+        found.append(np.polyval(line, index) - centre)
+    return np.array(found)

@@ -255,3 +255,19 @@ def test_timing_offset_hand_value():
 def test_timing_offset_outside_range_raises(e, kick, loop):
     with pytest.raises(ValueError):
         injection.timing_offset(e, kick, loop)
+
+
+def test_found_offsets_use_the_crossings_before_the_pulse():
+    # a 3.2 GHz tank whose crossings move 6 ps later from the pulse on; the pulse sits 10 ps before a crossing
+    half = 1 / 6.4e9
+    centre = 40 * half - 10e-12
+    edges = np.arange(80) * half
+    edges[edges > centre] += 6e-12
+    selected = np.array([edges[40]])
+    found = injection.found_offsets(edges, [centre], selected)
+    assert found[0] == pytest.approx(10e-12, abs=0.05e-12)
+    assert selected[0] - centre == pytest.approx(16e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        injection.found_offsets(edges, [centre], np.array([edges[40], edges[42]]))
+    with pytest.raises(ValueError):
+        injection.found_offsets(edges, [2 * half], np.array([edges[2]]))
