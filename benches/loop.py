@@ -411,7 +411,7 @@ def search_in_hold(corner, wave, select, reference, presets, step_s, search_s):
     return {"code": code, "to_lock_s": to_lock, "jump_s": printed["search_jump_s"]}
 
 
-def injection_figures(corner, wave, select, released_s, parameters, details, presets, reference_hz):
+def injection_figures(corner, wave, select, released_s, parameters, details, presets, reference_hz, settled_s):
     """Where the pulse sits against the crossing SELPULSE marks, what each pulse does, and the injection's offset.
 
     Returns the reasons a lock figure would mean nothing here: pulses that hold a crossing of the other sign, or a
@@ -456,6 +456,9 @@ def injection_figures(corner, wave, select, released_s, parameters, details, pre
         print(f"timing_offset_ps = {timing_offset(residual, kick, gain) * 1e12:.3f}")
     except ValueError as error:
         print(f"loop: timing_offset_ps not measured ({error})", file=sys.stderr)
+    # The same offset read directly: the pulse against the crossing the loop holds with injection off, which the
+    # settled sampling edge has left by settled_s
+    print(f"timing_offset_direct_ps = {(residual - settled_s) * 1e12:.3f}")
     return failures
 
 
@@ -640,7 +643,7 @@ def main():
     print(f"start_error_ps = {(errors[released][0] - edge) * 1e12:.3f}")
     print(f"settled_edge_ps = {settled * 1e12:.3f}")
     failures = injection_figures(corner, wave, select, release_time(delay, reference_hz), parameters, details, presets,
-                                 reference_hz)
+                                 reference_hz, settled - edge)
 
     # Output clock over the last ten reference cycles
     clock = crossings(t, wave["v(clk_out)"], corner.vreg / 2, "rise")

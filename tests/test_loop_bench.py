@@ -49,7 +49,7 @@ def figures(wave, selects):
     parameters = {"select_delay_s": PATH_DELAY_S, "vcm_v": 0.75, "kvco_hz_v": 75e6, "kvco_quadratic_hz_v2": 0.0,
                   "band_hz_8": 3.2e9}
     presets = {"vctrl": 0.75, "band": 8}
-    return injection_figures(corner, wave, selects, 5e-9, parameters, {"band": 8}, presets, REFERENCE_HZ)
+    return injection_figures(corner, wave, selects, 5e-9, parameters, {"band": 8}, presets, REFERENCE_HZ, 2e-12)
 
 
 def test_the_selected_sign_is_falling():
@@ -62,6 +62,7 @@ def test_pulse_on_the_selected_crossing_passes(capsys):
     assert failures == []
     assert printed(text, "injection_offset_ps") == pytest.approx(3.0, abs=0.6)
     assert printed(text, "pulses_on_selected_sign") == 10
+    assert printed(text, "timing_offset_direct_ps") == pytest.approx(1.0, abs=0.6)
 
 
 def test_pulse_on_the_other_crossing_fails(capsys):
