@@ -96,9 +96,10 @@ OPEN_CYCLES = 10
 HOLD_CYCLES = 8
 # The DTC search stops the run this long before the release, after the hold's last sampling edge and CALPULSE
 SEARCH_LEAD_S = 1e-9
-# REFCLK may still drift this much per cycle, over the hold's last four cycles, when the search reads CALPULSE
+# REFCLK may still drift this much per cycle, over the hold's last six cycles, when the search reads CALPULSE. At
+# slow its edge also moves about 3 ps from cycle to cycle, so four cycles give too loose a trend.
 REFCLK_SETTLED_S = 1e-12
-REFCLK_TREND_CYCLES = 4
+REFCLK_TREND_CYCLES = 6
 # The deck's search and the bench's own reading of the same waveforms must agree this well
 SEARCH_AGREEMENT_S = 1e-12
 # The hold lets go this long before a reference crossing, while the DTC's output is low, because enabling the
@@ -129,13 +130,14 @@ def check_cosim(corner):
 def prerun(corner, presets, reference_hz, name, delay_s=0.0):
     """The loop without its calibration path, injection off and the filter's input clamped, free-running a few cycles.
 
-    The reference rests at zero until its first rising crossing at delay_s.
+    The reference crosses at k / fref, and the tank is started kick_time(delay_s) late, so that against an oscillator
+    started at zero the reference would cross at delay_s + k / fref.
     """
     stop = FREE_RUN_CYCLES / reference_hz
     lines = preamble(corner, f"mimvane loop {name}")
     lines += [
         "Vreg vreg 0 {vreg}",
-        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} {delay_s:.6e} 0 0)",
+        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} 0 0 0)",
         f"Rref ref_src ref_in {SOURCE_OHMS}",
         "xbias vcm nbias pbias vreg 0 bias",
         "xsampling ref_in ref_s refclk selpulse calpulse ph share_pll vctrl share_cal vct_cal vcm vreg 0 mimvane_sampling",
@@ -154,7 +156,7 @@ def prerun(corner, presets, reference_hz, name, delay_s=0.0):
         # as in the loop. That ripple moves the frequency by several MHz.
         f"Vclamp vclamp 0 {presets['vctrl']:.6f}",
         "Rclamp vclamp share_pll 10",
-        "Ikick tp tn pulse(0 1m 0 10p 10p 50p 1)",
+        f"Ikick tp tn pulse(0 1m {kick_time(delay_s, reference_hz):.6e} 10p 10p 50p 1)",
         f".ic v(vctrl)={presets['vctrl']:.6f} v(share_pll)={presets['vctrl']:.6f}"
         f" v(vct_cal)={presets['vctrl']:.6f} v(share_cal)={presets['vctrl']:.6f}",
     ]
@@ -187,12 +189,22 @@ def refbuf_start(presets, instance):
     return [".ic " + " ".join(f"v({instance}.{node})={levels[node]:.6f}" for node in REFBUF_NODES)]
 
 
-def release_time(delay_s, reference_hz):
-    return delay_s + HOLD_CYCLES / reference_hz - RELEASE_LEAD_S
+def kick_time(delay_s, reference_hz):
+    """When the tank is started, so that a reference crossing at zero stands delay_s after an oscillator started at zero.
+
+    Moving the oscillator rather than the reference lets the reference run from a crossing at time zero. A reference
+    that rested until a later crossing left the reference buffer's first stage at its trip point meanwhile, and its
+    filtered supply then drooped by up to 13 mV.
+    """
+    return (-delay_s) % (1 / reference_hz)
 
 
-def search_time(delay_s, reference_hz):
-    return release_time(delay_s, reference_hz) - SEARCH_LEAD_S
+def release_time(reference_hz):
+    return HOLD_CYCLES / reference_hz - RELEASE_LEAD_S
+
+
+def search_time(reference_hz):
+    return release_time(reference_hz) - SEARCH_LEAD_S
 
 
 def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, injection, dtc_step_s):
@@ -204,8 +216,9 @@ def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, inject
         "* Preset codes and control voltage for benches/loop.sp, written by benches/loop.py",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".param fref={reference_hz:.6e} ref_delay={delay_s:.6e} cycles={cycles} injection={int(injection)}",
-        f".param hold_s={release_time(delay_s, reference_hz):.6e} search_s={search_time(delay_s, reference_hz):.6e}",
+        f".param fref={reference_hz:.6e} kick_s={kick_time(delay_s, reference_hz):.6e} cycles={cycles}"
+        f" injection={int(injection)}",
+        f".param hold_s={release_time(reference_hz):.6e} search_s={search_time(reference_hz):.6e}",
         f".param dtc_code={presets['dtc']} dtc_step={dtc_step_s:.6e} step_s={STEP_S:.6e}",
         f".param vctrl_preset={presets['vctrl']:.6f}",
         f".param {' '.join(bits)}",
@@ -354,7 +367,7 @@ def find_presets(corner, reference_hz, parameters, details):
         print(f"trim{attempt} = {presets['trim']}")
         aimed = sampling_time(presets["vctrl"], fit["sampler"], reference_hz)
         if aimed is not None:
-            delay = (select[-1] - aimed) % (1 / reference_hz)
+            delay = (select[-1] - kick_time(delay, reference_hz) - aimed) % (1 / reference_hz)
     check_control(vctrl, vcm, HOLD_V)
     if edge is None:
         sys.exit("loop: the locked control voltage lies beyond the sampled sine")
@@ -365,7 +378,8 @@ def find_presets(corner, reference_hz, parameters, details):
     print(f"vctrl_preset = {presets['vctrl']:.4f}")
     print(f"dtc = {presets['dtc']}")
     print(f"predicted_lock_edge_ps = {edge * 1e12:.1f}")
-    return presets, edge, select[-1], cpu
+    # the last sampling edge as if the tank had been started at zero
+    return presets, edge, select[-1] - kick_time(delay, reference_hz), cpu
 
 
 def search_in_hold(corner, wave, select, reference, presets, step_s, search_s):
@@ -598,8 +612,8 @@ def main():
         print(f"cpu_s = {cpu:.1f}")
         return
 
-    # Reference phase, as a delay, that puts the sampling edge STEP_S late. The deck runs the source from time zero
-    # with this phase and holds the filters' inputs until the coupling networks have settled.
+    # Reference phase, as a delay against an oscillator started at zero, that puts the sampling edge STEP_S late; the
+    # deck starts the tank kick_time(delay) late instead. The search in the hold corrects the step to STEP_S.
     delay = (last_select - edge - STEP_S) % period
 
     # The injection-off run goes beside the settling run at typical, where the machine has a second core.
@@ -632,17 +646,17 @@ def main():
     write_trajectory(corner.folder / "phase_error.csv", select, errors, settled)
     print(f"sw_toggles = {toggles(t, wave['v(sw)'], corner.vdd / 2)}")
     print(f"dtc_final = {read_code([wave[f'v(dtc{bit})'][-1] for bit in range(6)], corner.vdd / 2)}")
-    released = select > release_time(delay, reference_hz)
+    released = select > release_time(reference_hz)
     if not released.any() or released.all():
         sys.exit("loop: the settling run has no sampling edge after the hold, or none in it")
-    search = search_in_hold(corner, wave, select, reference, presets, step, search_time(delay, reference_hz))
-    held = (select < search_time(delay, reference_hz)).nonzero()[0][-1]
+    search = search_in_hold(corner, wave, select, reference, presets, step, search_time(reference_hz))
+    held = (select < search_time(reference_hz)).nonzero()[0][-1]
     edge = errors[held] + search["to_lock_s"]
     print(f"lock_edge_ps = {edge * 1e12:.3f}")
     presets = {**presets, "dtc": search["code"]}
     print(f"start_error_ps = {(errors[released][0] - edge) * 1e12:.3f}")
     print(f"settled_edge_ps = {settled * 1e12:.3f}")
-    failures = injection_figures(corner, wave, select, release_time(delay, reference_hz), parameters, details, presets,
+    failures = injection_figures(corner, wave, select, release_time(reference_hz), parameters, details, presets,
                                  reference_hz, settled - edge)
 
     # Output clock over the last ten reference cycles
@@ -689,7 +703,7 @@ def main():
                                       corner)
     runs = [("settling", errors, released, cycles, True)]
     if typical:
-        runs.append(("injection_off", open_errors, open_select > release_time(delay, reference_hz), OPEN_CYCLES,
+        runs.append(("injection_off", open_errors, open_select > release_time(reference_hz), OPEN_CYCLES,
                      False))
     worst = None
     for label, edges, after, length, injection in runs:

@@ -1,15 +1,15 @@
 Mimvane closed loop on transistors: a phase step from preset codes
 * Run by benches/loop.py from its run folder, which holds loop_presets.spice: the kit and cell includes, the preset
-* codes and control voltage, the reference's delay, the injection enable, the preset hold and the length of the run.
+* codes and control voltage, the tank's start, the injection enable, the preset hold and the length of the run.
 .include loop_presets.spice
 .include ../circuits/mimvane.spice
 .include ../build/cosim/dtc_tracker_cosim.spice
 
 * supply and reference
 Vreg vreg 0 {vreg}
-* The reference crosses at ref_delay + k / fref. It rests at zero until its first crossing, so that the
-* coupling capacitors start at their running charge and ref_s's mean does not settle through the hold.
-Vref ref_src 0 sin(0 0.5 {fref} {ref_delay} 0 0)
+* The reference crosses at k / fref from time zero, so that the coupling capacitors start at their running charge.
+* The tank's kick sets the oscillator's phase against it.
+Vref ref_src 0 sin(0 0.5 {fref} 0 0 0)
 Rref ref_src ref_in 50
 
 xtop ref_in clk_out band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
@@ -76,7 +76,7 @@ Rdtc4 dtc4_drv dtc4 1k
 Rdtc5 dtc5_drv dtc5 1k
 
 * A simulation has no noise to start the tank, so it gets one short kick.
-Ikick xtop.tp xtop.tn pulse(0 1m 0 10p 10p 50p 1)
+Ikick xtop.tp xtop.tn pulse(0 1m {kick_s} 10p 10p 50p 1)
 
 .ic v(xtop.vctrl)={vctrl_preset} v(xtop.share_pll)={vctrl_preset}
 + v(xtop.vct_cal)={vctrl_preset} v(xtop.share_cal)={vctrl_preset}
@@ -92,7 +92,7 @@ Sshare_pll xtop.share_pll preset hold 0 preset_switch
 Sshare_cal xtop.share_cal preset hold 0 preset_switch
 
 .csparam stop_s={hold_s+cycles/fref} search_s={search_s} half={vreg/2} logic={vdd} fref={fref}
-.csparam ref_delay={ref_delay} vlock={vctrl_preset} dtc_code={dtc_code} dtc_step={dtc_step} step_s={step_s}
+.csparam vlock={vctrl_preset} dtc_code={dtc_code} dtc_step={dtc_step} step_s={step_s}
 
 .control
 set num_threads=1
@@ -148,7 +148,7 @@ let selslope = (sel_late - sel_early)/40e-12
 let to_lock = (vlock - pllheld)/selslope
 let drift = tsel - tsel_prev - 1/fref
 let jump = drift - to_lock - step_s
-let phase = -360*fref*(ref_delay + jump)
+let phase = -360*fref*jump
 echo "search_code = $&code"
 echo "search_calheld_v = $&calheld"
 echo "search_calslope_v_s = $&calslope"

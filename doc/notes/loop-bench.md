@@ -19,30 +19,69 @@ trim, and then runs the assembled loop free-running to pin the frequency. Every 
 
 | Run | Deck | What it gives |
 |---|---|---|
-| characterisation | the short block runs of the model bench | bands, Kvco, trim step, sampler, first CALPULSE estimate |
-| prerun_dtc | the IP without its calibration path, the filter's input clamped, injection off, DTC code 0 then 48, at the chosen band and trim | free-running frequency, CALPULSE against the DTC code in the assembled loop |
-| prerun1 to prerun3 | the same at the codes chosen again | free-running frequency, corrected until within 2 MHz |
+| characterisation | the short block runs of the model bench | bands, Kvco, trim step, sampler, first CALPULSE estimate, the clock path's delay |
+| prerun0 to prerun3 | the IP without its calibration path, the filter's input clamped, injection off, four reference cycles | free-running frequency, corrected until within 2 MHz; the sampler's held level and CALPULSE in the assembled loop |
 
 The trim search keeps to the band nearest the characterised one and takes the trim whose control voltage lies within
 VCM +/- 0.32 V and whose DTC code is nearest 32, at least 8 codes from either end. Other bands take their gain and
 trim step from the characterised band scaled by (f / f_band)^3. A control voltage outside the window stops the bench
-with a message that gives the voltage and the window. The CALPULSE slope is taken between codes 0 and 48 because at
-the fast corner code 63 pushed CALPULSE out of the reference cycle.
+with a message that gives the voltage and the window.
+
+The characterised sampler sine sits tens of mV off in the assembled loop, so every prerun after the first places its
+reference so that its last sampling edge falls near the predicted lock edge, and corrects the sine's level from the
+held level it reads there (`sampler_level_shift_mv`); the trim and code are only accepted from such a run. Each prerun
+also reads CALPULSE at its preset code (`calpulse_code0_ps`), and starts the reference buffer's filtered supply and trip
+replica where the run before ended, because they settle over about 2.5 reference cycles (note on REFCLK's settling).
 
 ## Settling run
 
-The reference runs from time zero, with its phase set so that the first sampling edge after the hold comes 50 ps late. For four reference cycles the filters' inputs are held at the preset VCTRL and injection and the tracker are held off, so that the reference buffer and the samplers start from their running state (see "VCTRL dips at the start of the settling run"). The tracker then starts from the preset DTC code. The run is 25 reference cycles after the hold, at a 6 ps maximum step, about 50 steps per oscillator cycle, on the default sparse solver (see "KLU stops the loop's free-running run at slow"). At the typical corner a second ngspice process runs the same step with the injector off for 10 reference cycles in injection_off/, with the same hold, side by side with the settling run when the bench may use two cores or more (as `nproc` counts them), and after it otherwise.
+The reference crosses at zero from time zero, and the tank is started late by the amount that sets its phase. For eight reference cycles the filters' inputs are held at
+the preset VCTRL and injection and the tracker are held off. At the end of the hold, 3 ns before a reference crossing,
+the deck stops and searches the DTC code as the product's calibration would, in the running loop with injection off:
+with share_pll at the lock point's VCTRL, CALPULSE meets the locked sampling edge where the calibration sampler holds
+that same level, so the code is the preset code moved by the difference of held levels over the sine's slope and the
+DTC step. The same reading of the sampling edge gives the lock edge (`lock_edge_ps`), where the PLL sampler would hold
+VCTRL. The deck then loads the searched code into the tracker's preset (a 0.2 ns reset pulse) and moves the reference
+so that the first sampling edge after the release comes 50 ps late, and runs on. The bench reads the same levels again
+from the waveforms and fails when its code or lock offset disagrees with the deck's, or when REFCLK's edge still drifts
+by 1 ps or more a cycle over the hold's last six cycles.
+
+The run is 25 reference cycles after the hold, at a 6 ps maximum step, about 50 steps per oscillator cycle, on the
+default sparse solver (see "KLU stops the loop's free-running run at slow"). At the typical corner a second ngspice
+process runs the same step with the injector off for 10 reference cycles in injection_off/, with the same hold, side by
+side with the settling run when the bench may use two cores or more (as `nproc` counts them), and after it otherwise.
+
+The bench then finds the injector's switch-gate pulses after the release, the tank's differential crossings and, for
+each sampling edge, the falling crossing that SELPULSE marks (the sampling edge less the characterised path delay). It
+fails when the last ten pulses mostly hold a crossing of the other sign, when a pulse lies more than half a tank
+period from every crossing SELPULSE marks, or when the first pulse after the release finds the selected crossing more
+than a quarter tank period away. A lock figure stands only when none of these fails. `tests/test_loop_bench.py` holds
+synthetic traces in which the pulse sits on the other crossing, or lands outside the capture range, and each must fail.
 
 | Figure | Meaning |
 |---|---|
 | settling_cycles | length of the settling run |
 | lock_error_ps | peak-to-peak drift of the sampling edge against the reference over the last 10 cycles |
 | clk_out_ratio | CLK_OUT frequency over the last 10 cycles as a multiple of the reference; the bench fails unless it is 32 within 0.01 |
+| search_code, search_to_lock_ps, search_jump_ps | the DTC code searched in the hold, the sampling edge's distance to its lock point there, and the reference's move |
+| refclk_drift_ps_per_cycle, refclk_spread_ps | REFCLK's trend and its spread about it over the hold's last six cycles |
+| lock_edge_ps, start_error_ps, settled_edge_ps | the injection-off lock edge, and the sampling edge at the first cycle after the hold and at the last, from the reference's rising crossing |
+| pulses_on_selected_sign | of the last ten pulses, those whose nearest crossing has the sign SELPULSE marks |
+| first_pulse_offset_ps | the selected crossing minus the first pulse's centre, as the pulse found it |
+| injection_offset_ps | the same for the last ten pulses, mean: the residual e that injection leaves |
+| kick_ps | the crossings' shift across a pulse, fitted over three tank periods either side after a guard of two, mean of the last ten |
+| loop_gain_per_cycle | K = Kvco x S x Tref / fosc at the lock point, from the characterised gain and the sine's slope at the sampling edge |
+| timing_offset_ps | D = e (beta + K - beta K) / K with beta = -kick / e |
+| timing_offset_direct_ps | the injection's offset read directly: e less the settled edge's distance from the lock edge |
 | vctrl_final, vct_pll_final, vct_cal_final | control voltages averaged over the last reference cycle |
 | vctrl_ripple_mv, vct_pll_ripple_mv | peak-to-peak ripple at twice the tank frequency over 6 ns between sampling pulses |
-| settled_edge_ps, start_error_ps | sampling edge after the last cycle and at the first after the hold, from the reference's rising crossing |
 | sw_toggles, dtc_final | tracker activity |
 | cpu_settling_s, cpu_injection_off_s, cpu_s | CPU time of the two loop runs and of the whole bench |
+
+The window fit of kick_ps reads the shift while the tank's amplitude is still recovering from the pulse. In the
+development runs at typical and fast it read 5.4 to 5.8 ps against residuals of 10 to 12 ps, while the settled edges
+lay only 8 to 16 ps from their lock edges, which the type-I path balances with about 1 ps a cycle. timing_offset_ps
+therefore overstates the offset, and timing_offset_direct_ps is the figure to compare with the timing bench.
 
 Both trajectories are written to the run folder as phase_error.csv and phase_error_injection_off.csv (cycle, time, error from the settled edge in ps).
 
