@@ -41,6 +41,7 @@ from meas.loop import (  # noqa: E402
     one_edge_per_cycle,
     read_code,
     read_figures,
+    settled_level,
     trend,
     sampling_errors,
     toggles,
@@ -79,7 +80,7 @@ SELECTED_SIGN = -1
 SWITCH_GATE = "v(xtop.xinj.g)"
 PRERUN_PLL_SIDES = ("v(xsampling.xrspd.capa)", "v(xsampling.xrspd.capb)")
 # The reference buffer's filtered supply and trip replica settle over about 2.5 reference cycles from the operating
-# point, and REFCLK with them, so every run after the first starts them where the last one ended.
+# point, and REFCLK with them, so the runs after the first start them where the first run's cycles say they settle.
 REFBUF_NODES = ("vfilt", "trip")
 CAL_SIDES = ("v(xtop.xsampling.xrspdcal.capa)", "v(xtop.xsampling.xrspdcal.capb)")
 PLL_SIDES = ("v(xtop.xsampling.xrspd.capa)", "v(xtop.xsampling.xrspd.capb)")
@@ -130,14 +131,15 @@ def check_cosim(corner):
 def prerun(corner, presets, reference_hz, name, delay_s=0.0):
     """The loop without its calibration path, injection off and the filter's input clamped, free-running a few cycles.
 
-    The reference crosses at k / fref, and the tank is started kick_time(delay_s) late, so that against an oscillator
-    started at zero the reference would cross at delay_s + k / fref.
+    The reference rests at zero until its first rising crossing at delay_s. Only a run with no rest (the first, at
+    delay_s = 0) measures the reference buffer's slow nodes, because the first stage idles at its trip point while the
+    reference rests.
     """
     stop = FREE_RUN_CYCLES / reference_hz
     lines = preamble(corner, f"mimvane loop {name}")
     lines += [
         "Vreg vreg 0 {vreg}",
-        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} 0 0 0)",
+        f"Vref ref_src 0 sin(0 {REFERENCE_VPP / 2} {reference_hz} {delay_s:.6e} 0 0)",
         f"Rref ref_src ref_in {SOURCE_OHMS}",
         "xbias vcm nbias pbias vreg 0 bias",
         "xsampling ref_in ref_s refclk selpulse calpulse ph share_pll vctrl share_cal vct_cal vcm vreg 0 mimvane_sampling",
@@ -156,7 +158,7 @@ def prerun(corner, presets, reference_hz, name, delay_s=0.0):
         # as in the loop. That ripple moves the frequency by several MHz.
         f"Vclamp vclamp 0 {presets['vctrl']:.6f}",
         "Rclamp vclamp share_pll 10",
-        f"Ikick tp tn pulse(0 1m {kick_time(delay_s, reference_hz):.6e} 10p 10p 50p 1)",
+        "Ikick tp tn pulse(0 1m 0 10p 10p 50p 1)",
         f".ic v(vctrl)={presets['vctrl']:.6f} v(share_pll)={presets['vctrl']:.6f}"
         f" v(vct_cal)={presets['vctrl']:.6f} v(share_cal)={presets['vctrl']:.6f}",
     ]
@@ -176,8 +178,10 @@ def prerun(corner, presets, reference_hz, name, delay_s=0.0):
         sys.exit(f"loop: {name} shows {len(select)} sampling edges after its first cycle, three or more needed")
     measured = DIVIDE / float(np.median(np.diff(select)))
     vcm = cycle_mean(t, wave["v(vcm)"], t[-1] - 1 / reference_hz, t[-1])
-    presets["refbuf"] = {node: cycle_mean(t, wave[name], t[-1] - 1 / reference_hz, t[-1])
-                         for node, name in zip(REFBUF_NODES, refbuf)}
+    if delay_s == 0:
+        cycles = range(1, FREE_RUN_CYCLES)
+        presets["refbuf"] = {node: settled_level([cycle_mean(t, wave[vector], k / reference_hz, (k + 1) / reference_hz)
+                                                  for k in cycles]) for node, vector in zip(REFBUF_NODES, refbuf)}
     return wave, select, measured, vcm, cpu
 
 
@@ -367,7 +371,7 @@ def find_presets(corner, reference_hz, parameters, details):
         print(f"trim{attempt} = {presets['trim']}")
         aimed = sampling_time(presets["vctrl"], fit["sampler"], reference_hz)
         if aimed is not None:
-            delay = (select[-1] - kick_time(delay, reference_hz) - aimed) % (1 / reference_hz)
+            delay = (select[-1] - aimed) % (1 / reference_hz)
     check_control(vctrl, vcm, HOLD_V)
     if edge is None:
         sys.exit("loop: the locked control voltage lies beyond the sampled sine")
@@ -378,8 +382,7 @@ def find_presets(corner, reference_hz, parameters, details):
     print(f"vctrl_preset = {presets['vctrl']:.4f}")
     print(f"dtc = {presets['dtc']}")
     print(f"predicted_lock_edge_ps = {edge * 1e12:.1f}")
-    # the last sampling edge as if the tank had been started at zero
-    return presets, edge, select[-1] - kick_time(delay, reference_hz), cpu
+    return presets, edge, select[-1], cpu
 
 
 def search_in_hold(corner, wave, select, reference, presets, step_s, search_s):

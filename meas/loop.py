@@ -153,3 +153,20 @@ def trend(values, cycles=4):
     slope, intercept = np.polyfit(np.arange(cycles), last, 1)
     spread = float(np.sqrt(np.mean((last - (slope * np.arange(cycles) + intercept)) ** 2)))
     return float(slope), spread
+
+
+def settled_level(means):
+    """Where a node settling geometrically from cycle to cycle will end, from its last three cycle means.
+
+    A ratio of successive changes outside 0 to 0.9 is no geometric settling, and the last mean is returned as it is.
+    """
+    means = np.asarray(means, dtype=float)
+    if means.ndim != 1 or len(means) < 3 or not np.all(np.isfinite(means)):
+        raise ValueError("three or more finite cycle means are needed")
+    first, second, last = means[-3:]
+    if second == first:
+        return float(last)
+    ratio = (last - second) / (second - first)
+    if not 0 < ratio < 0.9:
+        return float(last)
+    return float(last + (last - second) * ratio / (1 - ratio))

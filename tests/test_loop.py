@@ -226,3 +226,18 @@ def test_trend_separates_a_drift_from_alternation():
         trend([1.0, 2.0])
     with pytest.raises(ValueError):
         trend([1.0, float("nan"), 2.0, 3.0])
+
+
+def test_settled_level_extrapolates_a_geometric_approach():
+    from meas.loop import settled_level
+
+    rising = 1.36 - 0.04 * 0.6 ** np.arange(4)
+    assert settled_level(rising) == pytest.approx(1.36, abs=1e-9)
+    assert settled_level(2.72 - rising) == pytest.approx(1.36, abs=1e-9)
+    # alternating or growing changes are left as they are
+    assert settled_level([1.0, 1.2, 1.1]) == pytest.approx(1.1)
+    assert settled_level([1.0, 1.1, 1.3]) == pytest.approx(1.3)
+    with pytest.raises(ValueError):
+        settled_level([1.0, 1.1])
+    with pytest.raises(ValueError):
+        settled_level([1.0, float("nan"), 1.1])
