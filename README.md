@@ -11,12 +11,15 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, and the log
 `circuits/mimvane.spice` is the IP's top level. Its codes, enables and the comparator's decision are ports until
 the logic sits beside the loop, and VREG is a port until the regulator is built. It also holds three block groups
 (sampling, clock, calibration) that the benches instantiate when they need only part of the loop, so that they
-simulate the same wiring. This release runs the whole loop on transistors at the three corners, with the DTC
-tracker's RTL acting through ngspice's d_cosim, and locks it at typical and fast. The control logic (`rtl/`) and a
-real-number model of the analog half (`model/`) are built. The model is fitted at each corner from short runs of the
-blocks, closes the logic's loops in a self-checking logic bench, and gives the lock time, the jitter estimate and
-the supply-induced jitter. The regulator, the duty-cycle monitor, the logic's flow, the layout and the datasheet are
-not built yet; `signoff/pending` lists everything that is open.
+simulate the same wiring. The divider's first stage is a current-mode divide-by-2 on the tank buffer's ck and ckb,
+whose CMOS output HALF drives four TSPC stages and the clock selection. The selection passes one low phase of HALF per
+reference cycle, so the sampling edge is HALF's fall and no gate after the tank buffer runs at the full rate. The
+CALPULSE replica copies that path (tank buffer stages, the current-mode latch and its converter, the selection gate),
+split from the pulse path ahead of the injection enable. This release runs the whole loop on transistors at the three
+corners with the DTC tracker's RTL acting through ngspice's d_cosim, and its loop bench fails when the injection holds
+any crossing other than the one SELPULSE marks. The control logic (`rtl/`) and a real-number model of the analog half
+(`model/`) are built. The regulator, the duty-cycle monitor, the logic's flow, the layout and the datasheet are not
+built yet; `signoff/pending` lists everything that is open.
 
 ```
  REF_IN ──┬──────────────────────────── ref_s (sine at vcm) ──────┬───────────────┐
@@ -27,8 +30,9 @@ not built yet; `signoff/pending` lists everything that is open.
                          └─ csl: ph, clkh ──► logic (clkh)        │               │
                                                       ▲           └── swap ── ota ×2 ── comparator ──► logic
  CLK_OUT ◄── outbuf ◄── tank_buffer ◄── vco + coil ◄──┼──────────────────────────────── vctrl
-                            │                         │
-                            ├── div32 ── csl ── selpulse ──► rspd (pll)
+                            │ ck, ckb                 │
+                            ├── div32: CML ÷2 ── half ─┬─ TSPC ÷16 ── div
+                            │                          └─ csl (half rate) ── selpulse ──► rspd (pll)
                             └─ logic: dtc[5:0] (tracker), band, trim, cmptrim (preset)
 ```
 
@@ -42,7 +46,8 @@ does not kick the other's held value.
 Two commands do all of the set-up on a machine with the tools below:
 
 ```
-make loop     # the closed loop on transistors at the typical corner; installs what it imports and builds the d_cosim image first
+make loop     # the closed loop on transistors at the typical corner: installs what it imports, builds the d_cosim image,
+              # prints the loop's rows and redraws doc/plots/lock_transient.png, also when a row misses
 make check    # unit tests, the RTL testbench, then signoff run on every configuration, then signoff/pending
 ```
 

@@ -90,16 +90,14 @@ Both trajectories are written to the run folder as phase_error.csv and phase_err
 After the transistor runs the bench runs the model (model/run.py, step_response) from the same band, trim, DTC code
 and VCTRL, and prints `step_error_pct`: the largest difference between the two sampling-edge trajectories, cycle by
 cycle from the release, as a share of the 50 ps step. The model's first edge is placed on the transistors' last held
-edge, injection is enabled after it as in the deck, and both runs are read against the preset lock edge, so a model
-that settles elsewhere counts against itself. The assembled loop runs some 10 MHz below the clock group's copy at
+edge, taken against the reference as the deck moved it, injection is enabled after it as in the deck, and both runs
+are read against the lock edge found in the hold, so a model that settles elsewhere counts against itself. The assembled loop runs some 10 MHz below the clock group's copy at
 typical, so for this comparison all bands are moved by one capacitance until the model runs at 32 fref at the preset
 VCTRL (`model_band_shift_mhz`). The supply terms are written as zero, because the step runs have no ripple.
 
-In the loop bench's run at typical (schematic, presets band 8, trim 24, DTC 29) this gave step_error_pct 94.09 for the
-settling run and 20.31 for the injection-off run, with lock_error_ps 1.138. The transistor loop settled 49.7 ps after
-the preset lock edge with its injection pulse about 35 ps after the reference's crossing, where it holds the rising
-tank crossing, half a tank period from the one SELPULSE marks (the false lock of R8). The presets take the DTC code
-from CALPULSE during the hold, which falls 25 ps later than once the loop runs, and the lock edge from a sampler fit
-that the assembled loop holds about 20 mV higher. The product's calibration finds the code with the loop running, so
-this is a weakness of the bench's presets rather than of the logic; the note on the model against the transistor
-loop's step response gives the traces.
+Before this release the typical settling run held the tank crossing of the other sign (the false lock of R8, V1 in
+the review), and the bench passed on it with lock_error_ps 1.14, because that figure only measures stationarity. The
+presets had taken the DTC code from CALPULSE while REFCLK was still settling and the lock edge from a sampler fit
+that the running loop holds tens of mV higher. With the search in the hold, the reference buffer started from its
+settled levels and the checks on the switch gate, every pulse of the development runs at typical and fast held the
+crossing SELPULSE marks (notes on the sampler level in the loop and on REFCLK's settling).
