@@ -50,7 +50,9 @@ RIPPLE_MAX_STEP_S = 1e-9
 # at 1 to 20 MHz sees their static response (least closely at 20 MHz in the tank buffer's last stage). The
 # static pushing includes the varactor bias divider, whose microsecond filter passes less of a faster ripple.
 STATIC_STEP_V = 0.025
-CLOCK_STOP_S = 8e-9
+# At slow and the lower VREG the selection lets the first DIV window pass without a SELPULSE, so the run covers
+# the second one too.
+CLOCK_STOP_S = 13e-9
 CLOCK_SKIP_S = 4e-9
 CLOCK_MAX_STEP_S = 6e-12
 # The clock selection's div input comes from a source every 16 oscillator cycles, so that a short run
