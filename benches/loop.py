@@ -269,8 +269,10 @@ def find_presets(corner, reference_hz, parameters, details):
     bands = {band: parameters[f"band_hz_{band}"] for band in range(16)}
     measured_band = details["band"]
     vcm = parameters["vcm_v"]
-    # sampler sine and CALPULSE at code 0, from the characterisation until a free-running run measures them
-    fit = {"sampler": details["sampler"], "low": parameters["calpulse_code0_s"] - CALIBRATION_CODES[0] * parameters["dtc_step_s"]}
+    # sampler sine and CALPULSE at the first calibration code, from the characterisation until a free-running run
+    # measures them
+    fit = {"sampler": details["sampler"],
+           "low": parameters["calpulse_code0_s"] + CALIBRATION_CODES[0] * parameters["dtc_step_s"]}
     step = parameters["dtc_step_s"]
 
     def gain(band):
