@@ -72,7 +72,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-option klu
 
 * Runs of 4.2 ns in 6 ps steps (about 50 a cycle). meas/osc.py takes six cycles after 1.5 ns.
 * The two ends of the hold range differ by some 8 % in swing, so each keeps its own kick.

@@ -61,3 +61,5 @@ At the crossings with the lowest band and the smallest swing (fast_slow_passives
 runs read the band rows within 2.0 MHz of doc/crossings.md (f_low_ghz 2.7567 and 3.0981,
 f_high_ghz 3.3347 and 3.6512, overlap_mhz 16.53 and 15.65, osc bench through the crossings
 configuration, schematic).
+
+The clean-clone run of 76e81c3 (the half-rate clock path and its replica on the tank) stopped the osc bench at fast with the varactor model's "out of range for cosh" in one run under KLU, which signoff counts as an error. The bench now runs on the default sparse solver again, and at fast it gives band_low 3.091 GHz, band_high 3.658 GHz and an overlap of 22.0 MHz (osc bench at fast, schematic, development run).
