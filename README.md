@@ -65,18 +65,20 @@ injection-off run beside its settling run) is taken from the machine's core coun
 
 ## Results
 
-Every figure below is from a development run of `signoff sim` (one bench at one corner) on this release's circuits,
-because the clean-clone run of `.ci/run` on 76e81c3 had not finished when these figures were written; the column on
-the right names the bench and, where the run was on an earlier commit of the release, says so. The first table comes from the
+The loop rows and the CI time come from the clean-clone run of `.ci/run` on 76e81c3 (empty HOME, eight cores), which
+ended SIGNOFF FAIL: the osc bench stopped at fast on a model overflow under KLU, and the filter fault could not catch
+while lock_time misses at slow. Both are mended in the commit after it (default solver, a pending row), which was not
+put through another clean-clone run. The other figures are from development runs of `signoff sim` on this release's
+circuits, as the right-hand column says. The first table comes from the
 schematic (no block is drawn yet). The second comes from the model fitted to the schematic at each corner, or from the
 logic's RTL around that model, as its last column says. Nothing comes from an extracted layout. The last line of that
 clean-clone run is the one that judges the release, and every row that fails there must be in `signoff/pending`.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest band, bottom of the hold range (GHz) | 3.12 or less | 2.917 | 2.761 | 3.092 | osc, before the clock path and replica changed the tank's loads |
-| Highest band, top of the hold range (GHz) | 3.28 or more | 3.484 | 3.316 | 3.659 | osc, as above |
-| Smallest overlap of adjacent bands (MHz) | 0 or more | 17.5 | 8.6 | 21.8 | osc, as above |
+| Lowest band, bottom of the hold range (GHz) | 3.12 or less | 2.917 | 2.761 | 3.091 | osc, default solver |
+| Highest band, top of the hold range (GHz) | 3.28 or more | 3.483 | 3.316 | 3.658 | osc, default solver |
+| Smallest overlap of adjacent bands (MHz) | 0 or more | 17.4 | 8.6 | 22.0 | osc, default solver |
 | DTC range, code 0 to 63 (ps) | 220 or more | not rerun | 356.8 | 244.1 | dtc |
 | Largest DTC step (ps) | 8 or less | not rerun | 6.33 | 5.11 | dtc |
 | Divider and selection margin above the oscillator's top, worst of four points (%, a floor) | 5 or more | 7.06 | 8.04 | 8.37 | speed |
@@ -86,14 +88,14 @@ clean-clone run is the one that judges the release, and every row that fails the
 | Injection timing error after calibration (ps) | 8 or less | 4.37 | 32.17 (missed) | 7.38 | timing |
 | The same, 12 mismatch samples at typical (ps) | 8 or less | 5.9 to 41.1, 9 of 12 missed | | | timing |
 | Reference spur (dBc) | -40 or less | -55.9 | -55.4 | -56.6 | spur (typical and fast before the replica) |
-| Closed loop on transistors, sampling-edge drift over the last ten reference cycles, on the selected crossing (ps) | 5 or less | 1.30 | 2.21 | 1.36 | loop (typical and fast on an earlier commit of the release) |
+| Closed loop on transistors, sampling-edge drift over the last ten reference cycles, on the selected crossing (ps) | 5 or less | 1.26 | 2.21 | 1.39 | loop, clean-clone run |
 
 | Row | Limit | typical | slow | fast | Bench and source |
 |---|---|---|---|---|---|
 | Reset to lock, worst of 97.5, 100 and 102.5 MHz, 0.8 and 1.2 Vpp, +/-3 sigma of offset (us) | 20 or less | 18.29 | 100 (missed, cal_fail) | 18.29 | model: logic RTL around the model |
 | Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 or less at slow | 0.885 | 1.063 | 0.958 | model: estimate from simulated sensitivities and device noise |
 | Supply-induced jitter, 30 mV at 1 to 20 MHz on the pin, 26 dB assumed for the regulator (ps pp) | 3 or less | 4.64 (missed) | 5.43 (missed) | 3.98 (missed) | model |
-| Model against the transistors on a 50 ps step (% of the step) | 20 or less | 93.8 (missed, 12-cycle run) | 396.9 (missed) | not rerun | loop: model and schematic |
+| Model against the transistors on a 50 ps step (% of the step) | 20 or less | 93.8 (missed) | 396.9 (missed) | 87.9 (missed) | loop, clean-clone run: model and schematic |
 | Failed cases of the logic bench (of 198) | 0 | 11 (missed) | | | logic: RTL around the model, parameter sets of the last release |
 | Unknown outputs after reset | 0 | 0 | | | logic: RTL |
 
@@ -109,23 +111,20 @@ pulses hold a tank crossing of the other sign, when a pulse lies more than half 
 SELPULSE marks, or when the first pulse after the release lands outside a quarter tank period of the selected
 crossing; a lock figure stands only when none of these fails. The note on the loop bench gives every figure it prints.
 
-| Loop bench figure | typical | slow | fast |
+| Loop bench figure (clean-clone run) | typical | slow | fast |
 |---|---|---|---|
 | Searched DTC code | 27 | 31 | 36 |
-| REFCLK's drift over the hold's last six cycles (ps per cycle) | -0.41 | -0.58 | not rerun |
-| Sampling edge's start against the lock edge (ps) | 36.8 | 44.9 | 33.5 |
-| Settled edge against the lock edge (ps) | 14.2 | -1.8 | 8.1 |
+| REFCLK's drift over the hold's last six cycles (ps per cycle) | -0.41 | -0.58 | -0.27 |
+| Sampling edge's start against the lock edge (ps) | 36.8 | 44.9 | 33.3 |
+| Settled edge against the lock edge (ps) | 16.9 | -1.8 | 7.3 |
 | Pulses on the crossing SELPULSE marks, of the last ten | 10 | 10 | 10 |
-| First pulse after the release, selected crossing minus centre (ps) | 36.0 | 51.2 | 40.9 |
-| injection_offset_ps, residual e (ps) | 8.78 | 9.45 | 9.83 |
-| kick_ps (ps) | -4.23 | -3.68 | -5.40 |
-| timing_offset_direct_ps (ps) | -5.38 | 11.25 | 1.7 |
-| CLK_OUT as a multiple of the reference | 32.0041 | 31.9995 | 32.0027 |
-
-The typical column is the 12-cycle development run of the final loop bench (its lock figure of 11.5 ps over only 12
-cycles is not the row's; the 1.30 ps in the table above is the 25-cycle run of an earlier commit of this release, which
-held the selected crossing with all ten pulses). The fast column is from an earlier commit too, whose injection figures
-were read again with the final measurement code.
+| First pulse after the release, selected crossing minus centre (ps) | 36.0 | 51.2 | 42.2 |
+| injection_offset_ps, residual e (ps) | 11.59 | 9.45 | 9.83 |
+| kick_ps (ps) | -5.50 | -3.68 | -5.40 |
+| timing_offset_ps, the formula (ps) | 107.8 | 118.6 | 99.2 |
+| timing_offset_direct_ps (ps) | -5.29 | 11.25 | 2.52 |
+| CLK_OUT as a multiple of the reference | 31.9995 | 31.9995 | 32.0026 |
+| CPU of the whole bench, of its settling run (s) | 1874, 851 | 1199, 756 | 1610, 1103 |
 
 kick_ps is the crossings' shift across one pulse, fitted over three tank periods either side of it. It reads the
 shift while the tank's amplitude is still recovering, and it is several times the kick that the settled edges imply,
@@ -137,7 +136,7 @@ Kvco over the hold range and the sine's slope at 1.2 Vpp:
 | Kick per pulse | typical | slow | fast |
 |---|---|---|---|
 | Spur bench, equilibrium kick at D = 8 ps (ps) | 0.495 | 0.524 | 0.458 |
-| Loop bench, kick_ps at its own offset (ps) | 4.23 at e = 8.8 ps | 3.68 at e = 9.5 ps | 5.40 at e = 9.8 ps |
+| Loop bench, kick_ps at its own offset (ps) | 5.50 at e = 11.6 ps | 3.68 at e = 9.5 ps | 5.40 at e = 9.8 ps |
 
 The output buffer is still the self-biased chain of the last release, at 2.42 mA against the plan's 1.5 mA without
 static current. A tapered chain without static current met output_duty and output_swing at every corner at 1.87 mA,
@@ -182,7 +181,7 @@ relocks just after 20 us.
 The three planted faults ran on their copies in the same CI run: the DTC bank's MSB switch on the smallest
 capacitor (`faults/dtc_bank_msb.patch`, row dtc_step), the loop filter's capacitor in nF (`faults/filter_units.patch`,
 row lock_time, which the model then never reaches) and the band search's inverted direction
-(`faults/band_direction.patch`, row logic_bench). Their outcome is in the clean-clone run's report. The crossings of `make crossings` (slow and cold, fast and
+(`faults/band_direction.patch`, row logic_bench). In the clean-clone run the DTC fault was caught; the filter and band faults could not be judged, because their rows already miss on the clean project (lock_time at slow, logic_bench), and both stand in `signoff/pending`. The crossings of `make crossings` (slow and cold, fast and
 hot at 1.71 V, and the passives at the opposite extreme of the transistors) in `doc/crossings.md` were made before
 this release's clock path, replica and output-buffer metering, and were not rerun.
 
@@ -190,16 +189,14 @@ this release's clock path, replica and output-buffer metering, and were not reru
 
 | Figure | Value |
 |---|---|
-| Clean-clone run of `.ci/run` on 76e81c3, 8 cores | not finished when this was written |
+| Wall time of `.ci/run` on a clean clone of 76e81c3, 8 cores | 50 min 38 s |
+| Total CPU time (user time of `time .ci/run`) | 199 CPU minutes |
+| Loop bench, whole bench at typical, slow, fast | 1874, 1199 and 1610 CPU s |
 | Speed bench, all twelve points | 685 CPU s (development runs) |
-| Osc bench, typical, slow, fast | 104, 95 and 123 CPU s (419, 438 and 494 before; development runs) |
-| Loop bench, slow: characterisation, three preruns, settling run (8 + 25 cycles) | about 180, 200 and 651 CPU s (development run) |
-| Model bench, typical | 217 CPU s (development run) |
 
-The clean-clone run's wall time and total CPU time (user time of `time .ci/run`) are not recorded here yet; the last
-recorded figure, 227 CPU minutes for the run of f57283d, stands in `signoff/pending` (key ci-cpu) against the 200 that
-let CI finish within its 120-minute limit on two cores. No single ngspice run is expected over 30 CPU minutes: the
-longest of this release's development runs was the settling run at fast, 997 CPU s.
+The total is under the 200 CPU minutes that let CI finish within its 120-minute limit on two cores, but over the 190
+aimed at, and the osc bench's return to the default solver adds a few minutes; it stands in `signoff/pending` (key
+ci-cpu). The longest single ngspice run was the settling run at fast, 1103 CPU s, under the 30 CPU-minute limit.
 
 ## Layout of the repository
 
