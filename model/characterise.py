@@ -27,6 +27,7 @@ from meas.characterise import (  # noqa: E402
     trim_step,
 )
 from meas.edges import crossings, read_wrdata  # noqa: E402
+from meas.injection import pulse_centres, tank_crossings  # noqa: E402
 from meas.loop import cycle_mean, inside_span, sampling_errors  # noqa: E402
 from meas.presets import fit_sampler, pick_band  # noqa: E402
 
@@ -301,18 +302,14 @@ def oscillator_deck(corner, name, band, trim, offset, clock=False, pulses=(), st
     return deck
 
 
-def tank_crossings(wave, edge="both"):
-    t = wave["time"]
-    difference = wave["v(tp)"] - wave["v(tn)"]
-    if edge == "both":
-        return np.sort(np.concatenate([crossings(t, difference, 0.0, "rise", hysteresis=0.1),
-                                       crossings(t, difference, 0.0, "fall", hysteresis=0.1)]))
-    return crossings(t, difference, 0.0, edge, hysteresis=0.1)
+def tank_edges(wave):
+    """Rising and falling crossings of v(tp) - v(tn)."""
+    return tank_crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], hysteresis=0.1)
 
 
 def oscillator_frequency(corner, name):
     wave = read_wrdata(corner.folder / f"{name}.txt")
-    edges = tank_crossings(wave, "rise")
+    edges, _ = tank_edges(wave)
     edges = edges[edges > OSCILLATOR_NS * 1e-9 / 2]
     if len(edges) < 10:
         raise ValueError(f"{name} shows {len(edges)} oscillator cycles")
@@ -439,22 +436,15 @@ def trigger_deck(corner):
     return deck
 
 
-def pulse_centres(t, gate):
-    """Midpoints of the switch gate's low pulses (the gate idles high)."""
-    level = (gate.max() + gate.min()) / 2
-    downs = crossings(t, gate, level, "fall")
-    ups = crossings(t, gate, level, "rise")
-    centres = []
-    for down in downs:
-        up = ups[ups > down][:1]
-        if len(up):
-            centres.append((down + up[0]) / 2)
-    return centres
+def switch_pulses(wave):
+    """Centres of the switch gate's low pulses, taken at the gate's mid-swing."""
+    gate = wave["v(xinj.g)"]
+    return pulse_centres(wave["time"], gate, (gate.max() + gate.min()) / 2)
 
 
 def trigger_delay(corner):
     wave = read_wrdata(corner.folder / "trigger.txt")
-    centres = pulse_centres(wave["time"], wave["v(xinj.g)"])
+    centres = switch_pulses(wave)
     if len(centres) != 1:
         raise ValueError(f"the trigger run shows {len(centres)} pulses, not one")
     return centres[0] - TRIGGER_TEST_S
@@ -476,8 +466,8 @@ def fit_injection_run(corner, name, pulses):
     """Injection strength over consecutive pulses, from the tank's crossings around each pulse's centre."""
     wave = read_wrdata(corner.folder / f"{name}.txt")
     t = wave["time"]
-    tank = tank_crossings(wave)
-    centres = pulse_centres(t, wave["v(xinj.g)"])
+    tank = np.sort(np.concatenate(tank_edges(wave)))
+    centres = switch_pulses(wave)
     if len(centres) != len(pulses):
         raise ValueError(f"{len(centres)} injection pulses seen, {len(pulses)} sent")
     spacing = float(np.min(np.diff(centres)))
@@ -500,7 +490,7 @@ def fit_clock_delays(corner, name):
     half = corner.vreg / 2
     # selpulse's fall after the tank crossing that selected it. The path is longer than a tank period, so it is
     # followed back one stage at a time: half's fall, the divide-by-2's slave output, the ck - ckb crossing, the tank.
-    tank_falls = tank_crossings(wave, "fall")
+    _, tank_falls = tank_edges(wave)
     clock_falls = crossings(t, wave["v(ck)"] - wave["v(ckb)"], 0.0, "fall")
     slave_rises = crossings(t, wave["v(xclock.xdiv.sp)"] - wave["v(xclock.xdiv.sn)"], 0.0, "rise")
     half_falls = crossings(t, wave["v(half)"], half, "fall")
@@ -525,7 +515,7 @@ def fit_clock_delays(corner, name):
         # the oscillator's varactor dividers load vcm, so it is taken here rather than from the sampler run
         "vcm_v": cycle_mean(t, wave["v(vcm)"], t[-1] - 2e-9, t[-1]),
         "select_delay_s": float(np.median(delays)),
-        "divider_delay_s": float(np.median(delay_after(divider, tank_crossings(wave, "rise")))),
+        "divider_delay_s": float(np.median(delay_after(divider, tank_edges(wave)[0]))),
     }
 
 
@@ -548,8 +538,9 @@ def characterise(corner, reference_hz=REFERENCE_HZ):
     # pulses on the band 8 copy, placed from that copy's own crossings
     _, reference_wave = oscillator_frequency(corner, f"band{INJECTION_BAND}")
     delay = trigger_delay(corner)
-    pulses = injection_pulses(tank_crossings(reference_wave), INJECTION_FIRST_NS * 1e-9, INJECTION_OFFSET_S,
-                              INJECTION_SPACING_PERIODS, INJECTION_PULSES, delay)
+    reference_tank = np.sort(np.concatenate(tank_edges(reference_wave)))
+    pulses = injection_pulses(reference_tank, INJECTION_FIRST_NS * 1e-9, INJECTION_OFFSET_S, INJECTION_SPACING_PERIODS,
+                              INJECTION_PULSES, delay)
     decks = [
         oscillator_deck(corner, "clock", band, MID_TRIM, 0.0, clock=True, stop_ns=CLOCK_NS),
         oscillator_deck(corner, "injection", INJECTION_BAND, MID_TRIM, 0.0, pulses=pulses,
