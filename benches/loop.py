@@ -458,7 +458,7 @@ def injection_figures(corner, wave, select, released_s, parameters, details, pre
         failures.append(f"the first pulse after the release lands {found[0] * 1e12:.1f} ps from the selected"
                         f" crossing, outside its capture range of {tank_period / 4 * 1e12:.1f} ps")
     residual = float(np.mean(found[-10:]))
-    kick = float(np.mean(kicks(both, centres[-10:])))
+    kick = float(np.mean(kicks(both, centres[-11:], 1 / reference_hz, DIVIDE)))
     print(f"injection_offset_ps = {residual * 1e12:.3f}")
     print(f"kick_ps = {kick * 1e12:.3f}")
 

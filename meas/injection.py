@@ -151,35 +151,53 @@ def captured(first_offset, tank_period=TANK_PERIOD_S):
     return bool(abs(first_offset) <= tank_period / 4)
 
 
-def kicks(crossing_times, centres, periods=3, guard=2):
-    """Shift of the tank's crossings across each pulse, positive when they move later.
+def crossing_line(edges, start, stop, least):
+    """Straight line through crossing time against crossing count, over the crossings from start to stop.
 
-    crossing_times holds the crossings of both signs in order. A straight line through crossing
-    time against crossing count is fitted over `periods` tank periods on each side of the pulse,
-    starting `guard` periods away from it, where the pulse's own disturbance has passed. Both
-    lines are read at the (fractional) count at which the line before the pulse reaches its centre.
+    The count is the index into edges, so lines fitted over different spans share it. A crossing lost or doubled
+    inside the span would bend the line, so an interval off the span's median by a quarter of it raises.
+    """
+    inside = np.nonzero((edges >= start) & (edges <= stop))[0]
+    if inside.size < max(least, 3):
+        raise ValueError(f"{inside.size} tank crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, {least} needed")
+    gaps = np.diff(edges[inside])
+    typical = float(np.median(gaps))
+    if np.any(np.abs(gaps - typical) > typical / 4):
+        raise ValueError(f"a crossing is missing or doubled between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return np.polyfit(inside, edges[inside], 1)
+
+
+def kicks(crossing_times, centres, reference_period, tank_periods, guard=2):
+    """Lasting shift of the tank's crossings at every pulse after the first, positive when they move later.
+
+    crossing_times holds the crossings of both signs in order. Between two pulses the tank runs free, so in lock
+    each pulse takes back what the tank drifted against the reference over the reference period before it, and the
+    shift is reference_period - tank_periods * T. T is twice the slope of a line through crossing time against
+    crossing count over the whole span between the two pulses, less `guard` tank periods at either end, where the
+    pulse's own disturbance has died out.
     """
     edges = series("crossing_times", crossing_times, increasing=True)
     centres = series("centres", centres, increasing=True)
-    if edges.size < 4:
-        raise ValueError("fewer than four tank crossings")
-    half = float(np.median(np.diff(edges)))
-    count = np.arange(edges.size)
+    reference_period = number("reference_period", reference_period)
+    if reference_period <= 0:
+        raise ValueError("reference_period must be positive")
+    tank_periods = number("tank_periods", tank_periods)
+    if tank_periods != int(tank_periods) or tank_periods - 2 * guard < 2:
+        raise ValueError(f"{tank_periods:g} tank periods a pulse leave no quiet span with a guard of {guard}")
+    tank_periods = int(tank_periods)
+    if centres.size < 2:
+        raise ValueError("two pulses or more are needed")
+    period = reference_period / tank_periods
+    if np.any(np.abs(np.diff(centres) - reference_period) > period / 4):
+        raise ValueError("the pulses do not come once a reference period, so the loop is not in lock")
     shifts = []
-    reach = 2 * half * (guard + periods)
-    for centre in centres:
-        # The counts carry across the pulse, so a crossing lost or doubled anywhere in between would read as a kick.
-        span = edges[(edges >= centre - reach) & (edges <= centre + reach)]
-        if np.any(np.abs(np.diff(span) - half) > half / 4):
-            raise ValueError(f"a crossing is missing or doubled near the pulse at {centre * 1e9:.3f} ns")
-        lines = []
-        for start, stop in ((-guard - periods, -guard), (guard, guard + periods)):
-            inside = (edges >= centre + 2 * half * start) & (edges <= centre + 2 * half * stop)
-            if inside.sum() < periods * 2 - 1:
-                raise ValueError(f"the pulse at {centre * 1e9:.3f} ns has too few crossings around it")
-            lines.append(np.polyfit(count[inside], edges[inside], 1))
-        before, after = lines
-        shifts.append(np.polyval(after, (centre - before[1]) / before[0]) - centre)
+    for previous, centre in zip(centres[:-1], centres[1:]):
+        line = crossing_line(edges, previous + guard * period, centre - guard * period, 2 * (tank_periods - 2 * guard) - 1)
+        shift = reference_period - 2 * tank_periods * line[0]
+        if abs(shift) > period / 4:
+            raise ValueError(f"the tank drifts {-shift * 1e12:.1f} ps from the reference between the pulses at"
+                             f" {previous * 1e9:.3f} and {centre * 1e9:.3f} ns, so the loop is not in lock")
+        shifts.append(shift)
     return np.array(shifts)
 
 
@@ -201,12 +219,11 @@ def timing_offset(e, kick, K):
     return e * (beta + K - beta * K) / K
 
 
-
 def found_offsets(crossing_times, centres, selected, periods=3, guard=2):
     """The offset each pulse finds: the selected crossing as the crossings before the pulse place it, minus the centre.
 
     The crossing observed next to a pulse has already been moved by it, so the line through the crossings before the
-    pulse, as in kicks, gives the crossing the pulse found. selected holds the observed selected crossing of each pulse.
+    pulse gives the crossing the pulse found. selected holds the observed selected crossing of each pulse.
     """
     edges = series("crossing_times", crossing_times, increasing=True)
     centres = series("centres", centres, increasing=True)
@@ -214,13 +231,9 @@ def found_offsets(crossing_times, centres, selected, periods=3, guard=2):
     if selected.size != centres.size:
         raise ValueError("one selected crossing per pulse is needed")
     half = float(np.median(np.diff(edges)))
-    count = np.arange(edges.size)
     found = []
     for centre, crossing in zip(centres, selected):
-        inside = (edges >= centre - 2 * half * (guard + periods)) & (edges <= centre - 2 * half * guard)
-        if inside.sum() < periods * 2 - 1:
-            raise ValueError(f"the pulse at {centre * 1e9:.3f} ns has too few crossings before it")
-        line = np.polyfit(count[inside], edges[inside], 1)
+        line = crossing_line(edges, centre - 2 * half * (guard + periods), centre - 2 * half * guard, periods * 2 - 1)
         index = int(np.argmin(np.abs(edges - crossing)))
         found.append(np.polyval(line, index) - centre)
     return np.array(found)

@@ -204,40 +204,77 @@ def test_captured_quarter_period():
         injection.captured(None, PERIOD)
 
 
-@pytest.mark.parametrize("shift", [2e-12, -3.5e-12, 0.0])
-def test_kicks_recover_a_phase_step(shift):
-    centres = locked_pulses(23e-12, cycles=3)
-    t = np.arange(0.0, 80e-9, STEP)
-    delay = sum(np.where(t > centre, shift * (k + 1), 0.0) for k, centre in enumerate(centres))
-    wave = 0.8 * np.sin(2 * np.pi * F0 * (t - delay))
+def kicked_tank(free_period, kick, pulses=4, settle=0.1e-9, disturbance=3e-12):
+    """A tank running at free_period between pulses, each pulse moving its crossings kick later for good.
+
+    The pulses come once a reference period, 10 ps before a rising crossing, so the tank is in lock when
+    REFERENCE = 32 free_period + kick. A further shift that dies out with time constant settle follows each pulse.
+    """
+    first = 3 * free_period - 10e-12
+    centres = first + REFERENCE * np.arange(pulses)
+    t = np.arange(0.0, centres[-1] + 4 * free_period, STEP)
+    delay = np.zeros_like(t)
+    for centre in centres:
+        after = t > centre
+        delay[after] += kick + disturbance * np.exp(-(t[after] - centre) / settle)
+    wave = 0.8 * np.sin(2 * np.pi * (t - delay) / free_period)
     rising, falling = injection.tank_crossings(t, wave)
-    found = injection.kicks(np.sort(np.concatenate([rising, falling])), centres)
-    assert found == pytest.approx([shift, 2 * shift, 3 * shift], abs=0.1e-12)
+    return np.sort(np.concatenate([rising, falling])), centres
 
 
-def test_kicks_off_frequency_and_on_the_pulse():
-    # the tank 2 MHz off 3.2 GHz, disturbed for a period around the pulse, moved 1.5 ps earlier
-    centre = 10 * PERIOD + 23e-12
-    t = np.arange(0.0, 8e-9, STEP)
-    delay = np.where(t > centre, -1.5e-12, 0.0)
-    wave = 0.8 * np.sin(2 * np.pi * (F0 + 2e6) * (t - delay))
-    wave += np.where(np.abs(t - centre) < PERIOD / 2, 0.3 * np.sin(2 * np.pi * 2 * F0 * t), 0.0)
-    rising, falling = injection.tank_crossings(t, wave)
-    found = injection.kicks(np.sort(np.concatenate([rising, falling])), [centre])
-    assert found == pytest.approx([-1.5e-12], abs=0.1e-12)
+@pytest.mark.parametrize("free_period, kick", [(REFERENCE / 32 + 6e-12 / 32, -6e-12),
+                                               (REFERENCE / 32 - 4e-12 / 32, 4e-12)])
+def test_kicks_from_the_free_running_period(free_period, kick):
+    # a slow tank drifts later between pulses, so each pulse must pull it earlier, and a fast one the other way
+    edges, centres = kicked_tank(free_period, kick)
+    found = injection.kicks(edges, centres, REFERENCE, 32)
+    assert found == pytest.approx([kick] * 3, abs=0.03e-12)
 
 
-def test_kicks_near_the_end_or_with_a_missing_crossing_raise():
-    t, wave = tank(stop=8e-9)
-    rising, falling = injection.tank_crossings(t, wave)
-    both = np.sort(np.concatenate([rising, falling]))
-    with pytest.raises(ValueError, match="too few"):
-        injection.kicks(both, [both[-3]])
-    for lost in (12, 18):
-        with pytest.raises(ValueError, match="missing"):
-            injection.kicks(np.delete(both, lost), [10 * PERIOD])
-    with pytest.raises(ValueError, match="missing"):
-        injection.kicks(np.insert(both, 20, both[20] - 20e-12), [10 * PERIOD])
+def test_kicks_keep_their_guard_from_the_disturbance():
+    # 20 ps that take 0.3 ns to die out reach into the first guard period, and no further than 0.03 ps
+    edges, centres = kicked_tank(REFERENCE / 32 + 5e-12 / 32, -5e-12, settle=0.08e-9, disturbance=20e-12)
+    assert injection.kicks(edges, centres, REFERENCE, 32) == pytest.approx([-5e-12] * 3, abs=0.03e-12)
+
+
+def test_kicks_out_of_lock_or_with_a_lost_crossing_raise():
+    edges, centres = kicked_tank(REFERENCE / 32 + 6e-12 / 32, -6e-12)
+    with pytest.raises(ValueError, match="not in lock"):
+        injection.kicks(edges, centres, REFERENCE, 31)
+    with pytest.raises(ValueError, match="not in lock"):
+        injection.kicks(edges, centres[::2], REFERENCE, 32)
+    middle = int(np.searchsorted(edges, centres[1])) + 30
+    with pytest.raises(ValueError, match="missing or doubled"):
+        injection.kicks(np.delete(edges, middle), centres, REFERENCE, 32)
+    with pytest.raises(ValueError, match="missing or doubled"):
+        injection.kicks(np.insert(edges, middle, edges[middle] - 20e-12), centres, REFERENCE, 32)
+
+
+@pytest.mark.parametrize("change", ["nan", "order", "one pulse", "no period", "negative period", "text period",
+                                    "fractional count", "short count", "no crossings"])
+def test_kicks_garbled_input_raises(change):
+    edges, centres = kicked_tank(REFERENCE / 32 + 6e-12 / 32, -6e-12)
+    arguments = [edges, centres, REFERENCE, 32]
+    if change == "nan":
+        arguments[0] = np.where(np.arange(edges.size) == 40, np.nan, edges)
+    elif change == "order":
+        arguments[1] = centres[::-1]
+    elif change == "one pulse":
+        arguments[1] = centres[:1]
+    elif change == "no period":
+        arguments[2] = None
+    elif change == "negative period":
+        arguments[2] = -REFERENCE
+    elif change == "text period":
+        arguments[2] = "10 ns"
+    elif change == "fractional count":
+        arguments[3] = 32.5
+    elif change == "short count":
+        arguments[3] = 5
+    else:
+        arguments[0] = []
+    with pytest.raises(ValueError):
+        injection.kicks(*arguments)
 
 
 def test_timing_offset_hand_value():
@@ -271,3 +308,6 @@ def test_found_offsets_use_the_crossings_before_the_pulse():
         injection.found_offsets(edges, [centre], np.array([edges[40], edges[42]]))
     with pytest.raises(ValueError):
         injection.found_offsets(edges, [2 * half], np.array([edges[2]]))
+    lost = np.delete(edges, 30)
+    with pytest.raises(ValueError, match="missing or doubled"):
+        injection.found_offsets(lost, [centre - half], np.array([lost[39]]))

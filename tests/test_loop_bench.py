@@ -9,7 +9,7 @@ from benches.loop import SELECTED_SIGN, SWITCH_GATE, injection_figures
 REFERENCE_HZ = 100e6
 TANK_HZ = 32 * REFERENCE_HZ
 PATH_DELAY_S = 400e-12
-CYCLES = 13
+CYCLES = 14
 
 
 def loop_wave(pulse_offset_s, crossing_sign=-1, first_offset_s=None):
