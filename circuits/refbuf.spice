@@ -2,13 +2,13 @@
 .subckt refbuf ref_in ref_s refclk vcm vreg vss
 
 * sampler input
-XCC1 ref_in ref_s sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, so that ref_s's mean settles in tens of ns behind RB1
+XCC1 ref_in ref_s sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=3 $ 15 pF, so that the samplers' load takes little of the sine and adds little lead
 * ref_s has its own stiff divider: the samplers draw tens of uA from ref_s, which would pull
 * down the bias block's high-impedance vcm over microseconds.
 XRT vreg vb vss sky130_fd_pr__res_high_po w=0.69 l=3.8 $ 2 kohm, with RB0 about 0.37 mA, a stiff mid-rail
 XRB0 vb vss vss sky130_fd_pr__res_high_po w=0.69 l=3.8 $ 2 kohm, matches RT
 XCB vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds vb against the samplers' kicks
-XRB1 vb ref_s vss sky130_fd_pr__res_high_po w=0.69 l=1.9 $ 1 kohm, 2 kohm in all with the divider, 16 MHz corner with CC1
+XRB1 vb ref_s vss sky130_fd_pr__res_high_po w=0.69 l=1.9 $ 1 kohm, 2 kohm in all with the divider, 5 MHz corner with CC1
 Cw16 vb vss 2f $ wire
 Cw1 ref_s vss 5f $ wire to the samplers
 
