@@ -5,7 +5,10 @@
 // trim and DTC codes on the comparator's un-chopped sign, then turns
 // injection on, flags lock and tracks. A calibration pass fails when its
 // trim search ends at code 0 or 31, when the window after that search does
-// not count exactly 128, or when the DTC search ends below 8 or above 55. A
+// not count exactly 128, or when the DTC search ends below 8 or above 55.
+// One trim step can move the locked sampling instant by nearly the DTC's
+// whole range, so a first DTC pass that lands outside 8 to 55 steps the trim
+// toward it and searches again, at most twice, before the pass is judged. A
 // failed pass straight after a band search raises cal_fail and stops, and
 // any other failed pass repeats the band search. In tracking, a long run of
 // same-sign decisions restarts from the trim search.
@@ -62,10 +65,11 @@ module calibration_sequencer #(
 
   // The DTC is held half a trim step below mid-code during the band and
   // trim searches, so that the trim search's one-sided residual leaves the
-  // flip points inside the DTC's range. One trim step can move the locked
-  // sampling instant by up to 43 codes (fast corner, 0.8 Vpp), hence 12
-  // rather than the 24 that a 16-code step would give.
-  localparam logic [5:0] SearchDtc = 6'd12;
+  // flip points inside the DTC's range. At slow and 0.8 Vpp one trim step
+  // moves the locked sampling instant by most of that range, and the trim
+  // search's dead zone can leave the flip points several codes below this
+  // one, hence 16.
+  localparam logic [5:0] SearchDtc = 6'd16;
   localparam logic [4:0] SearchTrim = 5'd4;
   localparam logic [7:0] LockedCount = 8'd128;
 
@@ -100,6 +104,7 @@ module calibration_sequencer #(
 
   logic              dtc_phase;
   logic              dithering;
+  logic        [1:0] trim_steps;
   logic        [7:0] dtc_base;
   logic        [7:0] dtc_offset;
   logic        [7:0] position;
@@ -194,6 +199,17 @@ module calibration_sequencer #(
   assign trim_final   = keep ? trim_code : {trim_code[4:1], 1'b0};
   assign offset_final = keep ? dtc_offset : {dtc_offset[7:3], 3'b000};
   assign dtc_value    = dithering ? position : dtc_base + dtc_offset;
+
+  // trim steps toward a first DTC pass that lands outside 8 to 55
+  // A higher trim moves the sampling instant earlier, so a late flip point
+  // takes the next trim up.
+  logic [5:0] binary_code;
+  logic       trim_step_up;
+  logic       trim_step_down;
+
+  assign binary_code    = dtc_base[7:2] + offset_final[7:2];
+  assign trim_step_up   = !dtc_phase && trim_steps != 2'd2 && binary_code > 6'd55 && trim_code != 5'd31;
+  assign trim_step_down = !dtc_phase && trim_steps != 2'd2 && binary_code < 6'd8 && trim_code != 5'd0;
 
   // dithered tracking of the flip point
   // The position moves a quarter code on every decision and sits astride
@@ -321,6 +337,7 @@ module calibration_sequencer #(
       cmp_trim_code  <= 4'd8;
       dtc_phase      <= 1'b0;
       dithering      <= 1'b0;
+      trim_steps     <= '0;
       dtc_base       <= '0;
       dtc_offset     <= '0;
       position       <= '0;
@@ -497,6 +514,7 @@ module calibration_sequencer #(
                 state      <= Dtc;
                 dtc_phase  <= 1'b0;
                 dithering  <= 1'b0;
+                trim_steps <= '0;
                 dtc_base   <= '0;
                 dtc_offset <= 8'b1000_0000;
                 bit_index  <= 3'd7;
@@ -546,6 +564,15 @@ module calibration_sequencer #(
                 dtc_offset[bit_index-3'd1] <= 1'b1;
                 bit_index <= bit_index - 3'd1;
                 timer     <= dtc_wait(bit_index - 3'd1);
+              end else if (trim_step_up || trim_step_down) begin
+                // A trim change restarts the count window, as in the trim search.
+                trim_code      <= trim_step_up ? trim_code + 5'd1 : trim_code - 5'd1;
+                trim_steps     <= trim_steps + 2'd1;
+                dtc_offset     <= 8'b1000_0000;
+                bit_index      <= 3'd7;
+                timer          <= trim_wait(3'd0);
+                window_restart <= 1'b1;
+                count_seen     <= 1'b0;
               end else begin
                 dithering    <= 1'b1;
                 deciding     <= 1'b1;
