@@ -87,6 +87,16 @@ def test_pick_band_searches_every_band():
     assert pick_band(dict(reversed(list(bands.items()))), 3.5e9) == 15
 
 
+def test_held_level_reads_the_kept_level_after_the_pedestal():
+    from meas.presets import held_level
+
+    # tracks up to 0.85 V until 150 ps after the edge, then keeps 0.81 V
+    t = [0.0, 1.0e-9, 1.15e-9, 1.2e-9, 3e-9]
+    side = [0.7, 0.80, 0.85, 0.81, 0.81]
+    assert held_level(t, side, side, [1.5] * 5, 1.0e-9, 0.75) == pytest.approx(0.81)
+    assert held_level(t, side, side, [1.5] * 5, 1.0e-9, 0.75, after_s=100e-12) == pytest.approx(0.8333, abs=1e-4)
+
+
 def test_held_level_takes_the_tracking_side():
     from meas.presets import held_level
 
