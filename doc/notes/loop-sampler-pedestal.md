@@ -18,11 +18,11 @@ share, so the preruns' level correction now measures only the assembled loop's o
 
 | Corner | Search code | injection_offset_ps | kick_ps | timing_offset_ps | timing_offset_direct_ps | lock_error_ps |
 |---|---|---|---|---|---|---|
-| typical | 31 | -4.34 | 1.49 | -24.4 | -4.31 | 0.94 |
-| slow | 54 | 3.72 | -1.05 | 30.8 | 10.58 | 3.28 |
-| fast | 37 | -13.63 | 4.46 | -75.7 | 0.38 | 0.20 |
+| typical | 31 | -4.34 | 1.29 | -21.7 | -4.31 | 0.94 |
+| slow | 54 | 3.72 | -1.55 | 43.6 | 10.58 | 3.28 |
+| fast | 37 | -13.63 | 4.30 | -73.5 | 0.38 | 0.20 |
 
-Loop bench, schematic, development runs with the 15 pF sampler coupling of the reference buffer. Every pulse of the
-last ten holds the selected crossing at each corner. The formula's offset still differs from the direct one by 20 to
-76 ps, because the formula multiplies the kick by 1/K - 1 (13 to 26 here) and a kick of a ps or two is within what
+Loop bench, schematic, development runs with the 15 pF sampler coupling of the reference buffer; kick_ps and
+timing_offset_ps re-read from their waveforms with the equilibrium kick. Every pulse of the last ten holds the
+selected crossing at each corner. The formula's offset still differs from the direct one by 17 to 74 ps, because the formula multiplies the kick by 1/K - 1 (13 to 26 here) and a kick of a ps or two is within what
 the loop's last cycles of settling leave.
