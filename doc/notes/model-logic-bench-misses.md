@@ -22,3 +22,15 @@ In r2_slow_98.0mhz_0.8vpp_+10mv the band search keeps band 11 while the loop sli
 ## A BAND write costs more than 20 us at slow (R8, C5)
 
 Writing the neighbouring band in lock drops injection and restarts from the trim search, which cannot succeed in the wrong band. A count that fails during the DTC search now ends the pass at once, and the band search runs. Relock took 6.20 us at typical and 19.80 us at fast. At slow the case ends before relock, so there is no figure from this run. A development run with a 1.78 us DTC search and an earlier fitted slow set relocked 20.3 us after the write in its trace, and the 2.42 us search adds about 0.6 us to that. Most of that is the band search (10.1 us) and the whole calibration after it, which the plan requires.
+
+## After the lock-time repair at slow
+
+With the 15 pF sampler coupling, the parameter sets regenerated from it, the DTC held at code 16 during the searches
+and up to two trim steps after a first DTC pass outside 8 to 55 (see the note on the lock time at slow), the logic
+bench misses 4 of 198 cases (development run of the logic bench, model with the regenerated sets). r5 drift still
+misses at typical (no re-centre) and at slow (9.33 ps). r2 at slow misses only at 102.0 MHz and 0.8 Vpp, with both
+offsets: the trim search's trial at trim 12 needs VCTRL within about 30 mV of the sampled sine's top (0.93 V), the
+loop slips, the trial reads as a late injection, and the search ends at trim 11, two steps short of the DTC's window.
+Moving the sampled sine's mean up to 0.65 or 0.70 V in the slow set (logic bench image, development runs) moves the
+miss to other reference frequencies rather than removing it, so a trim search that does not decide on a slipping
+loop is the repair. r8_band_write and c5_new_band at slow now pass.
