@@ -30,7 +30,7 @@ and up to two trim steps after a first DTC pass outside 8 to 55 (see the note on
 bench misses 4 of 198 cases (development run of the logic bench, model with the regenerated sets). r5 drift still
 misses at typical (no re-centre) and at slow (9.33 ps). r2 at slow misses only at 102.0 MHz and 0.8 Vpp, with both
 offsets: the trim search's trial at trim 12 needs VCTRL within about 30 mV of the sampled sine's top (0.93 V), the
-loop slips, the trial reads as a late injection, and the search ends at trim 11, two steps short of the DTC's window.
+loop slips, the trial reads as a late injection, and the search ends at trim 11, and after two trim steps the DTC search still ends at code 63.
 Moving the sampled sine's mean up to 0.65 or 0.70 V in the slow set (logic bench image, development runs) moves the
 miss to other reference frequencies rather than removing it, so a trim search that does not decide on a slipping
 loop is the repair. r8_band_write and c5_new_band at slow now pass.
