@@ -300,9 +300,11 @@ loop at every corner with the logic and model, and W1 to W5 from a reading of th
        REFCLK was still settling.
      - misses timing_error, false lock
      - DC-coupled replica; the DTC code searched in the settling run's hold with the filters at the lock point and
-       REFCLK settled; the timing bench driven as the loop drives its chains.
+       REFCLK settled, from each sampler's kept level 0.5 ns after its edge, past the switch's pedestal; the timing
+       bench driven as the loop drives its chains.
      - ``loop`` bench (``search_code``, ``refclk_last_move_ps``, a failure when REFCLK still moves 1 ps a cycle);
-       ``injector`` development bench. The timing bench's three-period drive: next release.
+       ``injector`` development bench; ``tests/test_presets.py`` (kept level after a pedestal). The timing bench's
+       three-period drive: next release.
    * - V3
      - The replica had 14 ps of mismatch at one sigma.
      - misses timing_mismatch
@@ -355,7 +357,8 @@ loop at every corner with the logic and model, and W1 to W5 from a reading of th
      - Selection delay and replica offset fitted from the running loop; a comparison of runs on different
        crossings is a miss.
      - Next release. The loop bench already fails before the comparison when the transistors hold the other
-       crossing.
+       crossing; with the kept sampler levels the transistor loop settles on the selected crossing at every corner,
+       and the model's step error is 52 to 64 % (``loop`` bench, listed).
    * - V12
      - The measured block currents add up to the whole power budget.
      - misses power
