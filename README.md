@@ -65,11 +65,8 @@ injection-off run beside its settling run) is taken from the machine's core coun
 
 ## Results
 
-The loop rows and the CI time come from the clean-clone run of `.ci/run` on 76e81c3 (empty HOME, eight cores), which
-ended SIGNOFF FAIL: the osc bench stopped at fast on a model overflow under KLU, and the filter fault could not catch
-while lock_time misses at slow. Both are mended in the commit after it (default solver, a pending row), which was not
-put through another clean-clone run. The other figures are from development runs of `signoff sim` on this release's
-circuits, as the right-hand column says. The first table comes from the
+Every figure below comes from the clean-clone run of `.ci/run` on f3224f3 (empty HOME, eight cores), which ended
+SIGNOFF OPEN, unless its row says otherwise. The first table comes from the
 schematic (no block is drawn yet). The second comes from the model fitted to the schematic at each corner, or from the
 logic's RTL around that model, as its last column says. Nothing comes from an extracted layout. The last line of that
 clean-clone run is the one that judges the release, and every row that fails there must be in `signoff/pending`.
@@ -79,64 +76,67 @@ clean-clone run is the one that judges the release, and every row that fails the
 | Lowest band, bottom of the hold range (GHz) | 3.12 or less | 2.917 | 2.761 | 3.091 | osc, default solver |
 | Highest band, top of the hold range (GHz) | 3.28 or more | 3.483 | 3.316 | 3.658 | osc, default solver |
 | Smallest overlap of adjacent bands (MHz) | 0 or more | 17.4 | 8.6 | 22.0 | osc, default solver |
-| DTC range, code 0 to 63 (ps) | 220 or more | not rerun | 356.8 | 244.1 | dtc |
-| Largest DTC step (ps) | 8 or less | not rerun | 6.33 | 5.11 | dtc |
-| Divider and selection margin above the oscillator's top, worst of four points (%, a floor) | 5 or more | 7.06 | 8.04 | 8.37 | speed |
+| DTC range, code 0 to 63 (ps) | 220 or more | 298.4 | 356.8 | 244.1 | dtc |
+| Largest DTC step (ps) | 8 or less | 5.56 | 6.33 | 5.11 | dtc |
+| Divider and selection margin above the oscillator's top, worst of four points (%, a floor) | 5 or more | 7.07 | 8.04 | 8.36 | speed |
 | Forwarded clock's duty-cycle error into 200 fF (%) | 3 or less | 0.70 | 0.40 | 0.96 | output |
 | Forwarded clock's swing as a share of VREG into 200 fF (%) | 90 or more | 104.1 | 96.3 | 105.9 | output |
-| Output buffer's supply current (mA) | 1.5 (plan) | 2.43 | 2.19 | 2.63 | output |
+| Output buffer's supply current (mA) | 1.5 (plan) | 2.42 | 2.20 | 2.64 | output |
 | Injection timing error after calibration (ps) | 8 or less | 4.37 | 32.17 (missed) | 7.38 | timing |
 | The same, 12 mismatch samples at typical (ps) | 8 or less | 5.9 to 41.1, 9 of 12 missed | | | timing |
-| Reference spur (dBc) | -40 or less | -55.9 | -55.4 | -56.6 | spur (typical and fast before the replica) |
-| Closed loop on transistors, sampling-edge drift over the last ten reference cycles, on the selected crossing (ps) | 5 or less | 1.26 | 2.21 | 1.39 | loop, clean-clone run |
+| Reference spur (dBc) | -40 or less | -54.3 | -54.0 | -54.8 | spur |
+| Closed loop on transistors, sampling-edge drift over the last ten reference cycles, on the selected crossing (ps) | 5 or less | 0.94 | 3.28 | 0.20 | loop |
 
 | Row | Limit | typical | slow | fast | Bench and source |
 |---|---|---|---|---|---|
-| Reset to lock, worst of 97.5, 100 and 102.5 MHz, 0.8 and 1.2 Vpp, +/-3 sigma of offset (us) | 20 or less | 18.29 | 100 (missed, cal_fail) | 18.29 | model: logic RTL around the model |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 or less at slow | 0.885 | 1.063 | 0.958 | model: estimate from simulated sensitivities and device noise |
-| Supply-induced jitter, 30 mV at 1 to 20 MHz on the pin, 26 dB assumed for the regulator (ps pp) | 3 or less | 4.64 (missed) | 5.43 (missed) | 3.98 (missed) | model |
-| Model against the transistors on a 50 ps step (% of the step) | 20 or less | 93.8 (missed) | 396.9 (missed) | 87.9 (missed) | loop, clean-clone run: model and schematic |
-| Failed cases of the logic bench (of 198) | 0 | 11 (missed) | | | logic: RTL around the model, parameter sets of the last release |
+| Reset to lock, worst of 97.5, 100 and 102.5 MHz, 0.8 and 1.2 Vpp, +/-3 sigma of offset (us) | 20 or less | 18.29 | 18.64 | 18.29 | model: logic RTL around the model |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 or less at slow | 0.949 | 1.069 | 0.962 | model: estimate from simulated sensitivities and device noise |
+| Supply-induced jitter, 30 mV at 1 to 20 MHz on the pin, 26 dB assumed for the regulator (ps pp) | 3 or less | 4.66 (missed) | 5.37 (missed) | 3.75 (missed) | model |
+| Model against the transistors on a 50 ps step (% of the step) | 20 or less | 51.6 (missed) | 61.7 (missed) | 64.4 (missed) | loop: model and schematic |
+| Failed cases of the logic bench (of 198) | 0 | 4 (missed) | | | logic: RTL around the model, parameter sets of this release |
 | Unknown outputs after reset | 0 | 0 | | | logic: RTL |
 
 The loop bench now finds its DTC code as the product's calibration would. Free-running runs of the IP with the
-filter's input clamped pin the band, trim and VCTRL, and read the sampler's held level and CALPULSE in the assembled
-loop, because the characterised sampler sine sits 50 to 80 mV off there. The settling run holds the filters at the
+filter's input clamped pin the band, trim and VCTRL, and read the sampler's level and CALPULSE in the assembled
+loop, because the characterised sampler sine sits 5 to 50 mV off there. Every sampler level is the one the capacitor
+keeps 0.5 ns after its edge, past the 20 to 47 mV that its switch takes when it opens, because that is the level the
+shares and the comparator see (note on the sampler pedestal). The settling run holds the filters at the
 preset for eight reference cycles with injection off, with the reference buffer's slow nodes started at the levels the
 first prerun says they settle to, and then stops: with share_pll at the lock point's VCTRL, CALPULSE meets the locked
-sampling edge where the calibration sampler holds that same level, so the deck takes that code, loads it into the
+sampling edge where the calibration sampler keeps that same level, so the deck takes that code, loads it into the
 tracker, moves the reference so that the first sampling edge after the release comes 50 ps late, and runs 25 more
 cycles with injection on. The bench fails when REFCLK still drifts by 1 ps a cycle at the search, when the injection
 pulses hold a tank crossing of the other sign, when a pulse lies more than half a tank period from every crossing
 SELPULSE marks, or when the first pulse after the release lands outside a quarter tank period of the selected
 crossing; a lock figure stands only when none of these fails. The note on the loop bench gives every figure it prints.
 
-| Loop bench figure (clean-clone run) | typical | slow | fast |
+| Loop bench figure | typical | slow | fast |
 |---|---|---|---|
-| Searched DTC code | 27 | 31 | 36 |
-| REFCLK's drift over the hold's last six cycles (ps per cycle) | -0.41 | -0.58 | -0.27 |
-| Sampling edge's start against the lock edge (ps) | 36.8 | 44.9 | 33.3 |
-| Settled edge against the lock edge (ps) | 16.9 | -1.8 | 7.3 |
+| Searched DTC code | 31 | 54 | 37 |
+| REFCLK's drift over the hold's last six cycles (ps per cycle) | -0.38 | -0.41 | -0.26 |
+| Sampling edge's start against the lock edge (ps) | 36.9 | 49.8 | 33.3 |
+| Settled edge against the lock edge (ps) | -0.03 | -6.9 | -14.0 |
 | Pulses on the crossing SELPULSE marks, of the last ten | 10 | 10 | 10 |
-| First pulse after the release, selected crossing minus centre (ps) | 36.0 | 51.2 | 42.2 |
-| injection_offset_ps, residual e (ps) | 11.59 | 9.45 | 9.83 |
-| kick_ps (ps) | -5.50 | -3.68 | -5.40 |
-| timing_offset_ps, the formula (ps) | 107.8 | 118.6 | 99.2 |
-| timing_offset_direct_ps (ps) | -5.29 | 11.25 | 2.52 |
-| CLK_OUT as a multiple of the reference | 31.9995 | 31.9995 | 32.0026 |
-| CPU of the whole bench, of its settling run (s) | 1874, 851 | 1199, 756 | 1610, 1103 |
+| First pulse after the release, selected crossing minus centre (ps) | 35.4 | 54.9 | 42.2 |
+| injection_offset_ps, residual e (ps) | -4.34 | 3.72 | -13.63 |
+| kick_ps (ps) | 1.31 | -1.49 | 4.30 |
+| timing_offset_ps, the formula (ps) | -22.0 | 42.1 | -73.5 |
+| timing_offset_direct_ps (ps) | -4.31 | 10.58 | 0.38 |
+| CLK_OUT as a multiple of the reference | 31.9996 | 31.9992 | 32.0018 |
+| CPU of the whole bench, of its settling run (s) | 1406, 691 | 983, 609 | 1222, 853 |
 
-kick_ps is the crossings' shift across one pulse, fitted over three tank periods either side of it. It reads the
-shift while the tank's amplitude is still recovering, and it is several times the kick that the settled edges imply,
-so timing_offset_ps, which the plan's formula D = e (beta + K - beta K) / K takes from it, overstates the offset.
-timing_offset_direct_ps reads the same offset directly, as the residual less the settled edge's distance from the
-injection-off lock edge. The spur bench's kick comes from the same equilibrium with D = 8 ps, the bench's own largest
+kick_ps is the equilibrium kick: the reference period less 32 tank periods, fitted over the quiet span between two
+pulses, which is what each pulse must take back in lock (note on the equilibrium kick). timing_offset_ps, the plan's
+formula D = e (beta + K - beta K) / K, multiplies that kick by 1/K - 1, 13 to 26 here, so a kick of a ps or two left
+by the last cycles' settling moves it by tens of ps. timing_offset_direct_ps reads the same offset directly, as the
+residual less the settled edge's distance from the injection-off lock edge, and is the figure that shows where the
+search puts the pulse. The spur bench's kick comes from the same equilibrium with D = 8 ps, the bench's own largest
 Kvco over the hold range and the sine's slope at 1.2 Vpp:
 
 | Kick per pulse | typical | slow | fast |
 |---|---|---|---|
-| Spur bench, equilibrium kick at D = 8 ps (ps) | 0.495 | 0.524 | 0.458 |
-| Loop bench, kick_ps at its own offset (ps) | 5.50 at e = 11.6 ps | 3.68 at e = 9.5 ps | 5.40 at e = 9.8 ps |
+| Spur bench, equilibrium kick at D = 8 ps (ps) | 0.589 | 0.611 | 0.554 |
+| Loop bench, kick_ps at its own offset (ps) | 1.31 at e = -4.3 ps | -1.49 at e = 3.7 ps | 4.30 at e = -13.6 ps |
 
 The output buffer is still the self-biased chain of the last release, at 2.42 mA against the plan's 1.5 mA without
 static current. A tapered chain without static current met output_duty and output_swing at every corner at 1.87 mA,
@@ -149,11 +149,13 @@ shows CALPULSE within 0.04 ps with injection on and off, and no pulse on the swi
 speed bench loads ck, ckb, HALF and SELPULSE as the top level does and sweeps to 1.10 times the oscillator's top at
 each point, so its margins are floors: the path worked to the end of every sweep.
 
-lock_time regressed at slow: with the half-rate path four of its twelve conditions (0.8 Vpp at 97.5 and 102.5 MHz)
-end in cal_fail in the model, so the row reads 100 us, the runs' length, where it read 18.29 us before. It stands in
-`signoff/pending` with that figure until it is traced. The stretch jitter row (1.0 ps) is missed at slow. The
-duty-cycle monitor, regulator rejection, power and the logic's flow have no bench yet and stand in
-`signoff/pending` with their reasons.
+lock_time regressed at slow with the half-rate path, where four of its twelve conditions ended in cal_fail, and is met
+again. The sampling edge came later, so at the search's DTC code the lock sat higher up the sine, and one trim step
+moved the DTC code by as much as the 48 codes the window holds. The reference buffer's sampler coupling is now 15 pF,
+which keeps 22 % more of the sine at the samplers and lags it by 130 to 180 ps, the searches hold the DTC at code 16,
+and a first DTC pass outside 8 to 55 steps the trim toward it, at most twice (note on the lock time at slow). The
+stretch jitter row (1.0 ps) is missed at slow. The duty-cycle monitor, regulator rejection, power and the logic's flow
+have no bench yet and stand in `signoff/pending` with their reasons.
 
 ## Logic and model
 
@@ -161,27 +163,30 @@ The logic brings the loop from reset to lock in fixed steps on CLKH: a start wai
 the swap tied, a band search on 1.28 us windows of DIV counts, a trim search, a dithered DTC search in each swap phase
 and lock, and then tracks the injection at one DTC code per 4096 un-chopped decisions. It drops injection and
 recalibrates on loss of lock, a code write, a missing reference, 16 codes of DTC travel, 8 codes from either end, or
-256 decisions of one sign. Every step has a fixed length in CLKH cycles, so the lock time depends on the reference
-frequency alone wherever calibration succeeds: 17.40 us at 102.5 MHz to 18.29 us at 97.5 MHz. `doc/logic.md` has the states, the restart rules and the register map.
+256 decisions of one sign. Every step has a fixed length in CLKH cycles, and a first DTC pass outside codes 8 to 55
+steps the trim and repeats that pass, at most twice, so the lock time is 17.40 to 18.64 us over the lock-time
+conditions at the three corners. `doc/logic.md` has the states, the restart rules and the register map.
 
 The model (`doc/model.md`) is the analog half in real-number SystemVerilog, one block a file. The model bench and the
 loop bench are one script (`benches/loop.py`, with `--model` for the model bench). It characterises the blocks at
 its corner in about 110 to 195 CPU s, writes the parameter file, runs the logic around the model for the lock time,
 adds the supply sensitivities fitted from ripple on VREG (`model/supply.py`) for the supply-induced jitter, and
 estimates random jitter with `model/budget.py` (`doc/plots/phase_noise.png`, an estimate). The parameter sets that the
-logic bench uses, `tests/cases/model_parameters_*.txt`, were written by `python3 benches/loop.py --model
---write-parameters FILE` at each corner.
+logic bench uses, `tests/cases/model_parameters_*.txt`, are the files that the model bench
+(`python3 benches/loop.py --model`) wrote at each corner with this release's circuits.
 
-The logic bench misses 11 of its 198 cases. The 1 MHz/ms drift case re-centres at every corner, but only after the
-error has reached 9.0 to 10.9 ps, because one code per 4096 decisions follows 52 ps/ms against the 59 ps/ms that the
-drift moves the lock point. At slow the sampled sine's mean sits about 0.16 V below VCM, so VCTRL cannot reach the
-top of its planned range; six reference-sweep cases and the new-band case end in cal_fail there, and a band write
-relocks just after 20 us.
+The logic bench misses 4 of its 198 cases. The 1 MHz/ms drift case does not re-centre in time at typical and
+reaches 9.33 ps first at slow, because one code per 4096 decisions follows 52 ps/ms against the 59 ps/ms that the
+drift moves the lock point. At slow and 0.8 Vpp, 102.0 MHz ends in cal_fail with either offset: a trim trial that
+needs VCTRL near the sampled sine's top slips and reads as a late injection (note on logic bench cases the searches
+cannot reach).
 
 The three planted faults ran on their copies in the same CI run: the DTC bank's MSB switch on the smallest
 capacitor (`faults/dtc_bank_msb.patch`, row dtc_step), the loop filter's capacitor in nF (`faults/filter_units.patch`,
 row lock_time, which the model then never reaches) and the band search's inverted direction
-(`faults/band_direction.patch`, row logic_bench). In the clean-clone run the DTC fault was caught; the filter and band faults could not be judged, because their rows already miss on the clean project (lock_time at slow, logic_bench), and both stand in `signoff/pending`. The crossings of `make crossings` (slow and cold, fast and
+(`faults/band_direction.patch`, row logic_bench). In the clean-clone run the DTC and filter faults were caught; the
+band fault could not be judged, because logic_bench already misses on the clean project, and it stands in
+`signoff/pending`. The crossings of `make crossings` (slow and cold, fast and
 hot at 1.71 V, and the passives at the opposite extreme of the transistors) in `doc/crossings.md` were made before
 this release's clock path, replica and output-buffer metering, and were not rerun.
 
@@ -189,14 +194,15 @@ this release's clock path, replica and output-buffer metering, and were not reru
 
 | Figure | Value |
 |---|---|
-| Wall time of `.ci/run` on a clean clone of 76e81c3, 8 cores | 50 min 38 s |
-| Total CPU time (user time of `time .ci/run`) | 199 CPU minutes |
-| Loop bench, whole bench at typical, slow, fast | 1874, 1199 and 1610 CPU s |
-| Speed bench, all twelve points | 685 CPU s (development runs) |
+| Wall time of `.ci/run` on a clean clone of f3224f3, 8 cores | 33 min 59 s |
+| Total CPU time (user time of `time .ci/run`) | 153 CPU minutes |
+| Loop bench, whole bench at typical, slow, fast | 1406, 983 and 1222 CPU s |
+| Longest single ngspice run, the loop's settling run at fast | 853 CPU s |
 
-The total is under the 200 CPU minutes that let CI finish within its 120-minute limit on two cores, but over the 190
-aimed at, and the osc bench's return to the default solver adds a few minutes; it stands in `signoff/pending` (key
-ci-cpu). The longest single ngspice run was the settling run at fast, 1103 CPU s, under the 30 CPU-minute limit.
+The total is under the 190 CPU minutes aimed at and the 200 that let CI finish within its 120-minute limit on two
+cores. The loop bench's settling runs became cheaper once the injection no longer held the tank against the loop. CPU
+seconds on this machine move by up to a factor of two with its load, so a bench's figure from a quiet development run
+can be half of its figure in CI (note on the loop bench's run time).
 
 ## Layout of the repository
 

@@ -29,7 +29,7 @@ with a message that gives the voltage and the window.
 
 The characterised sampler sine sits tens of mV off in the assembled loop, so every prerun after the first places its
 reference so that its last sampling edge falls near the predicted lock edge, and corrects the sine's level from the
-held level it reads there (`sampler_level_shift_mv`); the trim and code are only accepted from such a run. Each prerun
+level it reads there 0.5 ns after the edge, once the switch's pedestal has settled (`sampler_level_shift_mv`); the trim and code are only accepted from such a run. Each prerun
 also reads CALPULSE at its preset code (`calpulse_code0_ps`), and starts the reference buffer's filtered supply and trip
 replica where the run before ended, because they settle over about 2.5 reference cycles (note on REFCLK's settling).
 
@@ -38,8 +38,8 @@ replica where the run before ended, because they settle over about 2.5 reference
 The reference crosses at zero from time zero, and the tank is started late by the amount that sets its phase. For eight reference cycles the filters' inputs are held at
 the preset VCTRL and injection and the tracker are held off. At the end of the hold, 3 ns before a reference crossing,
 the deck stops and searches the DTC code as the product's calibration would, in the running loop with injection off:
-with share_pll at the lock point's VCTRL, CALPULSE meets the locked sampling edge where the calibration sampler holds
-that same level, so the code is the preset code moved by the difference of held levels over the sine's slope and the
+with share_pll at the lock point's VCTRL, CALPULSE meets the locked sampling edge where the calibration sampler keeps
+that same level 0.5 ns after its edge, so the code is the preset code moved by the difference of kept levels over the sine's slope and the
 DTC step. The same reading of the sampling edge gives the lock edge (`lock_edge_ps`), where the PLL sampler would hold
 VCTRL. The deck then loads the searched code into the tracker's preset (a 0.2 ns reset pulse) and moves the reference
 so that the first sampling edge after the release comes 50 ps late, and runs on. The bench reads the same levels again
@@ -69,7 +69,7 @@ synthetic traces in which the pulse sits on the other crossing, or lands outside
 | pulses_on_selected_sign | of the last ten pulses, those whose nearest crossing has the sign SELPULSE marks |
 | first_pulse_offset_ps | the selected crossing minus the first pulse's centre, as the pulse found it |
 | injection_offset_ps | the same for the last ten pulses, mean: the residual e that injection leaves |
-| kick_ps | the crossings' shift across a pulse, fitted over three tank periods either side after a guard of two, mean of the last ten |
+| kick_ps | the equilibrium kick: the reference period less 32 tank periods, fitted over the span between two pulses after a guard of two periods, mean over the last eleven pulses |
 | loop_gain_per_cycle | K = Kvco x S x Tref / fosc at the lock point, from the characterised gain and the sine's slope at the sampling edge |
 | timing_offset_ps | D = e (beta + K - beta K) / K with beta = -kick / e |
 | timing_offset_direct_ps | the injection's offset read directly: e less the settled edge's distance from the lock edge |
@@ -78,10 +78,9 @@ synthetic traces in which the pulse sits on the other crossing, or lands outside
 | sw_toggles, dtc_final | tracker activity |
 | cpu_settling_s, cpu_injection_off_s, cpu_s | CPU time of the two loop runs and of the whole bench |
 
-The window fit of kick_ps reads the shift while the tank's amplitude is still recovering from the pulse. In the
-development runs at typical and fast it read 5.4 to 5.8 ps against residuals of 10 to 12 ps, while the settled edges
-lay only 8 to 16 ps from their lock edges, which the type-I path balances with about 1 ps a cycle. timing_offset_ps
-therefore overstates the offset, and timing_offset_direct_ps is the figure to compare with the timing bench.
+timing_offset_ps multiplies the kick by 1/K - 1, 13 to 26 over the corners, so the last cycles' settling moves it by
+tens of ps (notes on the equilibrium kick and on the sampler pedestal). timing_offset_direct_ps is the figure to
+compare with the timing bench.
 
 Both trajectories are written to the run folder as phase_error.csv and phase_error_injection_off.csv (cycle, time, error from the settled edge in ps).
 
