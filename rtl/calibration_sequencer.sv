@@ -72,6 +72,9 @@ module calibration_sequencer #(
   localparam logic [5:0] SearchDtc = 6'd16;
   localparam logic [4:0] SearchTrim = 5'd4;
   localparam logic [7:0] LockedCount = 8'd128;
+  // DTC codes that leave tracking room at either end
+  localparam logic [5:0] DtcLowest = 6'd8;
+  localparam logic [5:0] DtcHighest = 6'd55;
 
   typedef enum logic [3:0] {
     Idle   = 4'd0,
@@ -208,8 +211,8 @@ module calibration_sequencer #(
   logic       trim_step_down;
 
   assign binary_code    = dtc_base[7:2] + offset_final[7:2];
-  assign trim_step_up   = !dtc_phase && trim_steps != 2'd2 && binary_code > 6'd55 && trim_code != 5'd31;
-  assign trim_step_down = !dtc_phase && trim_steps != 2'd2 && binary_code < 6'd8 && trim_code != 5'd0;
+  assign trim_step_up   = !dtc_phase && trim_steps != 2'd2 && binary_code > DtcHighest && trim_code != 5'd31;
+  assign trim_step_down = !dtc_phase && trim_steps != 2'd2 && binary_code < DtcLowest && trim_code != 5'd0;
 
   // dithered tracking of the flip point
   // The position moves a quarter code on every decision and sits astride
@@ -267,7 +270,7 @@ module calibration_sequencer #(
 
   assign travel = tracker_dtc > dtc_searched ? tracker_dtc - dtc_searched : dtc_searched - tracker_dtc;
   assign travel_limit = tracking && !tracker_load &&
-      (tracker_dtc < 6'd8 || tracker_dtc > 6'd55 || travel >= 6'd16);
+      (tracker_dtc < DtcLowest || tracker_dtc > DtcHighest || travel >= 6'd16);
 
   // same-sign run in tracking
   // RunLimit un-chopped decisions of one sign in a row mean that the
@@ -552,7 +555,7 @@ module calibration_sequencer #(
                   end else begin
                     dtc_code     <= mean_code;
                     dtc_searched <= mean_code;
-                    if (mean_code < 6'd8 || mean_code > 6'd55) fail_pass();
+                    if (mean_code < DtcLowest || mean_code > DtcHighest) fail_pass();
                     else state <= Check;
                   end
                 end
