@@ -47,7 +47,9 @@ from meas.loop import (  # noqa: E402
     toggles,
     tone_amplitude,
 )
-from meas.presets import check_control, held_level, lock_offset, sampling_time, searched_code, sine_slope  # noqa: E402
+from meas.presets import (  # noqa: E402
+    KEPT_AFTER_S, check_control, held_level, lock_offset, sampling_time, searched_code, sine_slope,
+)
 from model.characterise import (  # noqa: E402
     CALIBRATION_CODES,
     DIVIDE,
@@ -223,7 +225,7 @@ def write_presets(corner, folder, presets, reference_hz, delay_s, cycles, inject
         f".param fref={reference_hz:.6e} kick_s={kick_time(delay_s, reference_hz):.6e} cycles={cycles}"
         f" injection={int(injection)}",
         f".param hold_s={release_time(reference_hz):.6e} search_s={search_time(reference_hz):.6e}",
-        f".param dtc_code={presets['dtc']} dtc_step={dtc_step_s:.6e} step_s={STEP_S:.6e}",
+        f".param dtc_code={presets['dtc']} dtc_step={dtc_step_s:.6e} step_s={STEP_S:.6e} kept_s={KEPT_AFTER_S:.6e}",
         f".param vctrl_preset={presets['vctrl']:.6f}",
         f".param {' '.join(bits)}",
         *refbuf_start(presets, "xtop.xsampling.xrefbuf"),

@@ -92,7 +92,7 @@ Sshare_pll xtop.share_pll preset hold 0 preset_switch
 Sshare_cal xtop.share_cal preset hold 0 preset_switch
 
 .csparam stop_s={hold_s+cycles/fref} search_s={search_s} half={vreg/2} logic={vdd} fref={fref}
-.csparam vlock={vctrl_preset} dtc_code={dtc_code} dtc_step={dtc_step} step_s={step_s}
+.csparam vlock={vctrl_preset} dtc_code={dtc_code} dtc_step={dtc_step} step_s={step_s} kept_s={kept_s}
 
 .control
 set num_threads=1
@@ -108,10 +108,10 @@ tran 1p $&stop_s 0 6p
 * DTC search in the hold
 * With share_pll held at the lock point's VCTRL, CALPULSE meets the locked sampling edge where the
 * calibration sampler keeps that same level. Side A of a sampler tracks while ph is high. Both
-* samplers are read 0.5 ns after their edges, once the switch's charge has settled, because the
+* samplers are read kept_s after their edges, once the switch's charge has settled, because the
 * shares take that level and not the one just after the edge.
 meas tran tcal when v(xtop.calpulse)=$&half fall=last
-let tcal_held = tcal + 500e-12
+let tcal_held = tcal + kept_s
 meas tran phcal find v(xtop.ph) at=$&tcal
 meas tran calheld_a find v(xtop.xsampling.xrspdcal.capa) at=$&tcal_held
 meas tran calheld_b find v(xtop.xsampling.xrspdcal.capb) at=$&tcal_held
@@ -136,7 +136,7 @@ end
 meas tran tsel when v(xtop.selpulse)=$&half fall=last
 let tsel_before = tsel - 1.5/fref
 meas tran tsel_prev when v(xtop.selpulse)=$&half fall=1 td=$&tsel_before
-let tsel_held = tsel + 500e-12
+let tsel_held = tsel + kept_s
 meas tran phsel find v(xtop.ph) at=$&tsel
 meas tran pllheld_a find v(xtop.xsampling.xrspd.capa) at=$&tsel_held
 meas tran pllheld_b find v(xtop.xsampling.xrspd.capb) at=$&tsel_held

@@ -62,12 +62,13 @@ def check_control(vctrl, vcm, window):
             f"VCTRL of {vctrl:.3f} V lies outside VCM +/- {window} V ({vcm - window:.3f} to {vcm + window:.3f} V)")
 
 
-def held_level(t, side_a, side_b, ph, edge, threshold, after_s=500e-12):
-    """Level a ping-pong sampler keeps after its sampling edge: side A's capacitor while ph is high, B's otherwise.
+# The capacitor still follows the sine for about 150 ps after selpulse's mid-swing and then loses its switch's
+# charge, 20 to 47 mV over the corners. Its share takes the level left after that, which has settled 0.5 ns on.
+KEPT_AFTER_S = 500e-12
 
-    The capacitor still follows the sine for about 150 ps after selpulse's mid-swing and then loses its switch's
-    charge, 20 to 47 mV over the corners. Its share takes the level left after that, which has settled 0.5 ns on.
-    """
+
+def held_level(t, side_a, side_b, ph, edge, threshold, after_s=KEPT_AFTER_S):
+    """Level a ping-pong sampler keeps after its sampling edge: side A's capacitor while ph is high, B's otherwise."""
     t = np.asarray(t, dtype=float)
     if not t[0] <= edge < edge + after_s <= t[-1]:
         raise ValueError(f"the sampling edge at {edge:.4e} s lies outside the data")
