@@ -166,11 +166,11 @@ loop at every corner with the logic and model, and W1 to W5 from a reading of th
      - The output buffer did not toggle at 3.2 GHz at slow.
      - forwarded clock dead at slow
      - Seven-stage chain on lvt nfets with every second stage AC-coupled and self-biased at its trip point.
-     - ``output`` bench, rows output_duty and output_swing at every corner. At ss, -40 C it still does not
-       toggle (``doc/crossings.md``, listed). Lower bias resistors and stronger nfets let it recover from the
-       cycle an injection disturbs: ``benches/outbuf_injection.sp`` keeps every ck edge with the injector
-       firing from -80 to +80 ps of the crossing at typical and fast, and from -30.7 to +80 ps at slow; at slow
-       a pulse 78 ps early still costs 3 of 32 (listed).
+     - ``output`` bench, rows output_duty and output_swing at every corner. At ss, -40 C, 1.71 V it fails both rows
+       (listed in ``signoff/pending``, crossings). Lower bias resistors and stronger nfets let it recover from the
+       cycle an injection disturbs: ``benches/outbuf_injection.sp`` keeps every ck edge with the injector firing from
+       -80 to +80 ps of the crossing at typical and fast, and from -30.7 to +80 ps at slow; at slow a pulse 78 ps
+       early still costs 3 of 32 (listed).
    * - T3
      - CALPULSE's replica differed from the real chain by 20.5 ps at slow.
      - misses timing_error

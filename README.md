@@ -84,7 +84,7 @@ clean-clone run is the one that judges the release, and every row that fails the
 | Output buffer's supply current (mA) | 1.5 (plan) | 2.42 | 2.20 | 2.64 | output |
 | Injection timing error after calibration (ps) | 8 or less | 4.37 | 32.17 (missed) | 7.38 | timing |
 | The same, 12 mismatch samples at typical (ps) | 8 or less | 5.9 to 41.1, 9 of 12 missed | | | timing |
-| Reference spur (dBc) | -40 or less | -54.3 | -54.0 | -54.8 | spur |
+| Reference spur at an injection offset D of 8 ps, the timing row's limit (dBc) | -40 or less | -54.3 | -54.0 at 8 ps, which slow does not hold: at its timing error of 32.17 ps the spur bench's formula gives -42.0 (its kick of 0.611 ps scaled to 2.46 ps, not a run), which meets the row and misses the -45 dBc stretch row | -54.8 | spur |
 | Closed loop on transistors, sampling-edge drift over the last ten reference cycles, on the selected crossing (ps) | 5 or less | 0.94 | 3.28 | 0.20 | loop |
 
 | Row | Limit | typical | slow | fast | Bench and source |
@@ -186,9 +186,12 @@ capacitor (`faults/dtc_bank_msb.patch`, row dtc_step), the loop filter's capacit
 row lock_time, which the model then never reaches) and the band search's inverted direction
 (`faults/band_direction.patch`, row logic_bench). In the clean-clone run the DTC and filter faults were caught; the
 band fault could not be judged, because logic_bench already misses on the clean project, and it stands in
-`signoff/pending`. The crossings of `make crossings` (slow and cold, fast and
-hot at 1.71 V, and the passives at the opposite extreme of the transistors) in `doc/crossings.md` were made before
-this release's clock path, replica and output-buffer metering, and were not rerun.
+`signoff/pending`. The crossings of `make crossings` (slow and cold, fast and hot at 1.71 V, and the passives at the
+opposite extreme of the transistors) in `doc/crossings.md` were made before this release's clock path, replica and
+output-buffer metering, and only the output bench at slow_cold was run again. The shipped output buffer fails
+output_duty and output_swing at ss, -40 °C, 1.71 V (slow_cold, VREG 1.45 V): the output bench there gave a duty-cycle
+error of 11.0 % and a swing of 39.9 % of VREG in band 12 at 3.181 GHz (`signoff sim benches/crossings.toml output
+--corner slow_cold` on 919a684, schematic). It stands in `signoff/pending` (crossings).
 
 ### CI time
 

@@ -34,7 +34,7 @@ Results of the output bench (`signoff sim signoff/mimvane.toml output`, schemati
 | slow | 13 | 3.220 | 50.41 | 0.41 | 95.7 | 2.19 |
 | fast | 3 | 3.207 | 49.04 | 0.96 | 105.9 | 2.65 |
 
-Two crossings were run on the design before the injection fix (nfets a quarter of the pfet, 23 to 46 kohm feedback, output stage 56/18 um) and have not been run again. At fast, 125 C, vdd 1.71 V and vreg 1.45 V it gave a duty cycle of 50.08% and a swing of 103.7%. At slow, -40 C it did not toggle.
+Two crossings were run on the design before the injection fix (nfets a quarter of the pfet, 23 to 46 kohm feedback, output stage 56/18 um). At fast, 125 C, vdd 1.71 V and vreg 1.45 V it gave a duty cycle of 50.08% and a swing of 103.7%, and that crossing has not been run on the shipped buffer. At slow, -40 C it did not toggle (see below).
 
 A swing above 100% is real. CLK_OUT overshoots the rails by up to 60 mV (fast) through the gate-drain capacitance of the last stage.
 
@@ -50,13 +50,15 @@ Each was run on the output buffer alone at slow (125 C), with ck as a piecewise-
 
 ## The slow, cold crossing
 
-At ss, -40 C and 1.45 V the output buffer does not toggle (output bench, slow, temp = -40, schematic). ck arrives at 0.02 to 1.28 V with a 46% duty cycle there. The regular pfet's threshold is about 0.84 V when cold (see the note "Clock path speed at the slow corner"), so a stage biased at its trip point on 1.45 V has both devices near threshold and little gain at 3.2 GHz. In the development run with nfet_01v8_lvt, stage 1 gives 0.24 to 1.0 V, stage 2 stretches its 42% duty cycle to 17 to 22%, and stage 3 cannot bring it back. None of these attempts toggled:
+At ss, -40 C and 1.45 V the design before the injection fix did not toggle (output bench, slow, temp = -40, schematic). ck arrived at 0.02 to 1.28 V with a 46% duty cycle there. The regular pfet's threshold is about 0.84 V when cold (see the note "Clock path speed at the slow corner"), so a stage biased at its trip point on 1.45 V has both devices near threshold and little gain at 3.2 GHz. In the development run with nfet_01v8_lvt, stage 1 gives 0.24 to 1.0 V, stage 2 stretches its 42% duty cycle to 17 to 22%, and stage 3 cannot bring it back. None of these attempts toggled:
 
 | Attempt | Run |
 |---|---|
 | The same chain with regular nfets and couplings three times the gate | output bench, slow, temp = -40 |
 | The design before the injection fix | output bench, slow, temp = -40 |
 | nfet_01v8_lvt, and stages 1 to 3 or 1 to 6 all AC-coupled | development runs at slow, -40 C, with the ck recorded there |
+
+The shipped buffer toggles at the slow_cold crossing (vdd 1.71 V, vreg 1.45 V) but fails output_duty and output_swing there (listed in signoff/pending, crossings).
 
 A fix will need a faster ck at that point from the tank buffer, or split-gate input stages whose pfet gates are biased from a mirror, as in the tank buffer, so that the quiescent current does not rest on the two thresholds.
 

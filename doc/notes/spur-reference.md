@@ -94,8 +94,12 @@ top at fast, so every point of the range is needed. CPU is the bench's user time
 machine, and the typical run was not timed.
 
 The injection kick sets the spur at every corner. The ripple's sidebands lie below -90 dBc at
-fref and between -79 and -85 dBc at fref/2. Every corner meets the -40 dBc row and the
--45 dBc stretch row.
+fref and between -79 and -85 dBc at fref/2. At D = 8 ps every corner meets the -40 dBc row and
+the -45 dBc stretch row. The kick grows in proportion to D, so these figures hold only for a
+part that meets the timing row. Slow does not: its timing error is 32.17 ps (timing bench,
+listed in signoff/pending), which makes the kick four times as large and the sideband 12.1 dB
+higher, so at slow the spur meets the -40 dBc row and misses the stretch row (the README's
+results table gives the figure).
 
 ## Earlier reading, against a fixed crossing
 
