@@ -376,7 +376,7 @@ loop at every corner with the logic and model, and W1 to W5 from a reading of th
      - CI over two hours on two cores
      - Cuts that keep every check.
      - ``osc`` bench 95 to 123 CPU s a corner (419 to 494 before); loop presets from short runs and the DTC
-       search inside the hold; CI's CPU time in the README (153 CPU minutes, clean-clone run of f3224f3).
+       search inside the hold; CI's CPU time in the README (184 CPU minutes, clean-clone run of 38ab601).
    * - W1
      - Splitting CALPULSE after the enable would stop it whenever injection is off.
      - cal_fail on every part

@@ -197,15 +197,16 @@ error of 11.0 % and a swing of 39.9 % of VREG in band 12 at 3.181 GHz (`signoff 
 
 | Figure | Value |
 |---|---|
-| Wall time of `.ci/run` on a clean clone of f3224f3, 8 cores | 33 min 59 s |
-| Total CPU time (user time of `time .ci/run`) | 153 CPU minutes |
-| Loop bench, whole bench at typical, slow, fast | 1406, 983 and 1222 CPU s |
-| Longest single ngspice run, the loop's settling run at fast | 853 CPU s |
+| Wall time of `.ci/run` on a clean clone of 38ab601, 8 cores | 44 min 53 s |
+| Total CPU time (user time of `time .ci/run`) | 184 CPU minutes |
+| Loop bench, whole bench at typical, slow, fast | 2012, 1355 and 1709 CPU s |
+| Longest single ngspice run, the loop's settling run at fast | 1294 CPU s |
 
 The total is under the 190 CPU minutes aimed at and the 200 that let CI finish within its 120-minute limit on two
-cores. The loop bench's settling runs became cheaper once the injection no longer held the tank against the loop. CPU
-seconds on this machine move by up to a factor of two with its load, so a bench's figure from a quiet development run
-can be half of its figure in CI (note on the loop bench's run time).
+cores. The same circuits and benches took 153 CPU minutes in the clean-clone run of f3224f3 (loop bench 1406, 983 and
+1222 CPU s, settling run at fast 853 CPU s): CPU seconds on this machine move by up to a factor of two with its load,
+so a bench's figure from a quiet development run can be half of its figure in CI (note on the loop bench's run
+time).
 
 ## Layout of the repository
 
